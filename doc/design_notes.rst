@@ -132,6 +132,26 @@ every cell starting discharged, one tt run took 352 s of CPU in CI, with eight
 runs side by side on 8 cores, and CI as a whole took 31 minutes. That stays
 far over the 150 s planned (see the pending list).
 
+A profile of that run (tt, three runs side by side) gave 327 s: 10139 accepted
+and 4000 rejected time points, 46999 Newton iterations and 5.9 ms of device
+load an iteration. Over the 16 slots, 47% of the accepted points lay 5 to 20
+ns after a CLK edge and 31% 30 to 40 ns after it, at the all-clear and the
+closing of the incoming cell.
+
+Letting the bench keep trtol at 7 (``set xtrtol=7``, see the tolerances
+below) took the tt run to 28185 iterations and 5281 accepted points, 1.65
+times fewer, and with steps of at most 0.1 us the copy error stayed within
+0.001 percentage points of trtol 1 at tt, ss and ff. It was given up because
+the transient stopped with "timestep too small": with KLU at four of seven
+hand runs (tt, ss and ff), and with the Sparse solver, which passed the
+nominal runs at all three corners, at 10 of the first 19 runs of the models
+configuration (8 stops 27 to 33 ns after a CLK edge, at the end of the clear
+delay or at the closing, and 2 failed operating points at ss). One of the KLU stops came 1.2 us
+into a first sample at ff, as the memory device's gate crossed threshold.
+Replacing the clear delay's MOS capacitor by cmim and shortening the weak
+pull-up of ``clear_n`` (the long devices whose gates switch there) moved the
+stops but did not remove them, so the phase generator keeps its circuit.
+
 Hold nodes at the start
 -----------------------
 
@@ -163,16 +183,38 @@ gate near 1 V is then 1 mV, which is 0.5% of copy. At ss two cells erred by
 too small". chgtol 1e-13 and 3e-14 cut the iterations by 1.6 and 1.3 times
 and stopped at ff or ss. Both tolerances stay at their values.
 
+ngspice sets trtol to 1 in any deck that holds an XSPICE device ("Reducing
+trtol to 1 for xspice 'A' devices" in the log), unless the control variable
+``xtrtol`` says otherwise. The co-simulated sequencer therefore moved the
+macro bench from the default trtol of 7, which the all-analog first cut had
+run at, to 1. Runs at ss with trtol 7, 1 and 0.3 then showed that the counted
+B cells' first intervals carry an integration error: their copy error was
+0.410, 0.116 and 0.035% (transient part, schematic cells, one hand run each,
+all at reltol 1e-4 with steps of up to 1 us), while the A cells' second
+intervals gave 0.02% in all three. A B cell's first sample starts from a
+discharged C_H, which the master charges for about 4 us before the sampling
+loop (0.2 MHz at ss) settles; in steps of 1 us the slow tail of that settling
+is integrated coarsely, and the error stays in the held value. With steps of
+at most 0.1 us, trtol 7, 1 and 0.3 gave 0.038, 0.039 and 0.040% at ss, trtol
+7 and 1 gave 0.071 and 0.072% at tt and 0.090 and 0.091% at ff. The macro
+bench now limits its step to 0.1 us and keeps trtol at 1, which costs about 4%
+more Newton iterations. The earlier figures of the B cells at ss (0.11 to
+0.13% in the models configuration, 0.33 to 0.35% in the first cut) were
+mostly this error.
+
 Timestep too small in the clear delay
 -------------------------------------
 
 Every stop of the macro transient names ``xdut.xref.n1s``, a quiet node of
 the reference (it moved by less than 10 uV before one stop at ss). The
 waveforms at that stop show the phase generator's clear delay in mid-edge:
-``free_slow`` falling through the threshold of the next inverter while
-``free_late`` rises through its long pull-up. The stop depends on the step
+``ready_slow`` falling through the threshold of the next inverter while
+``ready_late`` rises through its long pull-up. The stop depends on the step
 history, so a longer or shorter run, or any change of tolerance, moves it or
-removes it.
+removes it. At trtol 7 it came back at about one run in three (cost of the
+macro run, above), always 27 to 33 ns after a CLK edge, while ``ready_slow``
+fell or ``ready_late`` rose, once as the outgoing cell's cascode and memory
+drains collapsed at the same moment.
 
 Loop bench outside signoff
 --------------------------

@@ -153,8 +153,8 @@ faults were in verification and in the cost of the whole-macro run.
        minutes, about 4 hours of CI on a 2-core machine.
      - breaks the CI limit on a small machine
      - The macro bench co-simulates the synthesised sequencer in Icarus and
-       runs KLU and trapezoidal integration, and the sequencer's transistor
-       netlist has a bench of its own at every corner. One tt run now takes
+       solves with KLU, and the sequencer's transistor netlist has a bench of
+       its own at every corner. One tt run now takes
        352 s in CI, still over the 150 s aimed at (design notes, cost of the
        macro run), and CI takes 31 minutes on 8 cores.
      - the CPU time in the log of each macro run; ``.ci/run``'s elapsed time;
@@ -183,7 +183,11 @@ faults were in verification and in the cost of the whole-macro run.
        settle within the slot.
      - degrades margin
      - The keeper of finding 14 holds BUS at a memory device's gate voltage
-       between samples.
+       between samples. Most of what remained (0.11 to 0.13%) was integration
+       error in the slow tail of a first sample from a discharged C_H; the
+       macro bench now limits its step to 0.1 us, and the B cells' first
+       intervals at ss give 0.04% (design notes, tolerances of the macro
+       bench).
      - copy_accuracy at ss, per-cell lines of the macro bench
    * - 17
      - The noise estimate did not show that the reference's rppd makes

@@ -98,8 +98,13 @@ VL3 L3 0 {vload}
 .control
 save VDDA#branch xmir:bus#branch
 save xbank:out0#branch xbank:out1#branch xbank:out2#branch xbank:out3#branch
+* ngspice holds trtol at 1 in any deck with XSPICE devices, here the
+* co-simulated sequencer and its bridges. Steps stay under 0.1 us for the slow
+* tail of a first sample from a discharged C_H, which 1 us steps got wrong by
+* 0.08 percentage points at ss; trtol 0.3 then gives the same copy error within
+* 0.001 (doc/design_notes.rst, tolerances of the macro bench).
 option klu
-tran 1u 170u 0 1u
+tran 1u 170u 0 0.1u
 let master = abs(xmir:bus#branch)
 
 * counted hold intervals: B_k from slot k+5, A_k again from slot k+9, slot s starting at 10 us + s * 10 us

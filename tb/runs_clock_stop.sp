@@ -1,6 +1,7 @@
 ISECOP whole macro with CLK stopped after the first round
 
-* fixture, parameters and options as in tb/macro.sp
+* fixture, parameters and options as in tb/macro.sp, but with steps of up to
+* 1 us, since the run holds CLK stopped for 1 ms and measures droop
 .param vdd=3.3 vddl=1.2 vload=1.5 code=14
 .option method=gear reltol=1e-4 rshunt=1e12
 

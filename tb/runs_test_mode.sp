@@ -94,7 +94,7 @@ save vdda test_en test_h
 save pg_a0 pg_a1 pg_a2 pg_a3 pg_b0 pg_b1 pg_b2 pg_b3
 save pb_a0 pb_a1 pb_a2 pb_a3 pb_b0 pb_b1 pb_b2 pb_b3
 option klu
-tran 1u 190u 0 1u
+tran 1u 190u 0 0.1u
 let master = abs(xmir:bus#branch)
 let half = mean(vdda) / 2
 let halfl = vecmax(test_en) / 2
