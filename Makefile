@@ -14,7 +14,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet layout clean
 
 all: sequencer
 
@@ -48,6 +48,14 @@ sim: sequencer
 
 trim: env
 	$(PYTHON) -m isecop.trim run --seed $(SEED)
+
+# The stock ORFS flow on the sequencer RTL, from scratch each time because ORFS
+# does not track changes to its design configuration.
+FLOW_WORK := build/flow
+
+flow:
+	rm -rf $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/sequencer.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2
 
 test: pytest signoff pending
 

@@ -1,0 +1,7 @@
+# port delays move to the built tree's mean arrival before timing repair
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
