@@ -152,6 +152,12 @@ Replacing the clear delay's MOS capacitor by cmim and shortening the weak
 pull-up of ``clear_n`` (the long devices whose gates switch there) moved the
 stops but did not remove them, so the phase generator keeps its circuit.
 
+With trtol 1 and steps of at most 0.1 us the tt run took 48925 Newton
+iterations, 11212 accepted and 3956 rejected time points, and 365 s in the
+``signoff run`` of ``signoff/isecop.toml`` at commit 8ca47a9, with eight runs
+side by side. That configuration took 25 minutes and 173 CPU minutes on 8
+cores, every one of its 27 macro runs giving a figure.
+
 Hold nodes at the start
 -----------------------
 
@@ -268,8 +274,9 @@ These were seen while the blocks were built and are not yet fixed:
   (1.46 uA at 1 ms of a 10 ms ramp at ss, from a hand run of the startup
   bench's circuit).
 - The tester's reading in the first test slot is 0.26% under the master, and
-  the later slots agree within 0.02% (``make runs-test``). The cause is not
-  known yet, so the trim procedure should read from the second test slot on.
+  the later slots agree within 0.03% (``make runs-test``). The cause is not
+  known yet, but it is not integration error, since a 0.1 us step limit leaves
+  it as it was. The trim procedure should read from the second test slot on.
 - PARK leads the incoming steering by one gate stage, 0.51 ns at worst
   (ff, -40 C, 3.6 V, phase generator bench), and drawn wiring on PARK could
   use that margin up.

@@ -154,9 +154,9 @@ faults were in verification and in the cost of the whole-macro run.
      - breaks the CI limit on a small machine
      - The macro bench co-simulates the synthesised sequencer in Icarus and
        solves with KLU, and the sequencer's transistor netlist has a bench of
-       its own at every corner. One tt run now takes
-       352 s in CI, still over the 150 s aimed at (design notes, cost of the
-       macro run), and CI takes 31 minutes on 8 cores.
+       its own at every corner. One tt run now logs about 365 s with eight
+       runs side by side, still over the 150 s aimed at (design notes, cost of
+       the macro run), and CI takes about 30 minutes on 8 cores.
      - the CPU time in the log of each macro run; ``.ci/run``'s elapsed time;
        sequencer bench (sequencer_schedule)
    * - 14

@@ -93,8 +93,11 @@ them in the extracted bank. Their copy errors are the transient part alone
 sampled-noise estimate that the macro bench's post step adds. The figures
 below were made on the design of this revision: the keeper released by the
 delayed all-clear and the bank with its VSS track between BUS and the outputs.
-They were made before the decks also set every cell's cascode and memory
-drains to 0 V at the start, which only fixes where the operating point starts.
+The test-mode runs and the two shifter runs were made at commit 8ca47a9, the
+runs with CLK running with steps of at most 0.1 us as in the macro bench. The
+runs with CLK stopped take steps of up to 1 us. The 1 ms run at ff was made
+before the decks also set every cell's cascode and memory drains to 0 V at the
+start, which only fixes where the operating point starts.
 
 Test mode with CLK running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -131,19 +134,21 @@ Run test_running at tt (27 C, 3.3 V), made by ``make runs-test`` with
      - at most 1.2 nV on every gate switch phase
      - no cell samples
    * - tester's reading
-     - 0.99133 uA in slot 6 (0.264 % under the master of 0.99396 uA before
-       test mode), 0.99386 to 0.99412 uA in slots 7 to 9 (at most 0.016 %)
+     - 0.99128 uA in slot 6 (0.262 % under the master of 0.99389 uA before
+       test mode), 0.99384 to 0.99412 uA in slots 7 to 9 (at most 0.023 %)
      - within 0.27 %
    * - copy error, cells driving through test mode (A2, A3, B0, B1)
-     - 0.011 to 0.061 % (held_through_test_error_pct 0.061)
+     - 0.004 to 0.039 % (held_through_test_error_pct 0.039)
      - no cell corrupted
    * - copy error, cells sampled after test mode (B2, B3, A0, A1)
      - 0.024 to 0.072 % (copy_error_transient_pct 0.072)
      - no cell corrupted
 
 The first test slot reads 0.26 % low and the later ones agree with the master
-within 0.02 %, so the tester should read from the second test slot on. This
-run does not show the cause of the first slot's deficit.
+within 0.03 %, so the tester should read from the second test slot on. This
+run does not show the cause of the first slot's deficit. It is the same with
+steps of 0.1 us and of 1 us (0.262 and 0.264 %), so it is not integration
+error.
 
 Test request with CLK stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,7 +172,7 @@ Run test_stopped at tt (27 C, 3.3 V), made by ``make runs-test`` with
      - 0.99 pA, averaged and at its peak (test_stopped_ua 9.9e-7)
      - the tester's reading is missing
    * - TEST steering phase
-     - at most 25 nV in the gap and 0.71 mV over the three edges after it
+     - at most 23 nV in the gap and 0.71 mV over the three edges after it
      - test mode never starts
    * - output droop in the 200 us gap
      - 0.088 % on every output (0.46 %/ms), with the hold nodes at 1.008 V

@@ -71,11 +71,11 @@ that resistor.
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | function_typical, copy_error_pct | at most 1.5 % | 0.260 (0.072 transient + 0.188 noise estimate) | | |
-| function_corners, copy_error_pct | at most 1.5 % | 0.260 | 0.319 | 0.264 |
-| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.287 to 0.305 | 0.272 to 0.375 | 0.248 to 0.303 |
-| drawn_copy_accuracy (`signoff/copier_bank.toml`), vload 1.0 and 2.0 V | at most 1.5 % | 0.290 to 0.295 | 0.270 to 0.376 | 0.248 to 0.293 |
+| function_corners, copy_error_pct | at most 1.5 % | 0.260 | 0.242 | 0.264 |
+| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.269 to 0.304 | 0.254 to 0.328 | 0.247 to 0.303 |
+| drawn_copy_accuracy (`signoff/copier_bank.toml`), vload 1.0 and 2.0 V | at most 1.5 % | 0.269 to 0.295 | 0.259 to 0.292 | 0.246 to 0.293 |
 | supply_current | at most 15 uA | 7.01 | | |
-| handover_glitch (stretch) | at most 50 fC | 11.2 | 11.8 | 11.4 |
+| handover_glitch (stretch) | at most 50 fC | 11.1 | 11.8 | 11.4 |
 | trimmed_master, 10 seeds | at most 3 % | 0.14 to 0.77 | 0.01 to 0.64 | 0.02 to 0.78 |
 | untrimmed_spread (reported), 10 seeds | | 0.2 to 3.7 | 6.5 to 12.5 | 8.8 to 16.3 |
 | trim_lsb, 10 seeds | at most 2 % | 1.41 to 1.53 | 1.28 to 1.38 | 1.59 to 1.72 |
@@ -90,6 +90,9 @@ that resistor.
 | output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own) | none failed | 0 | 0 | 0 |
+| flow_routing | no violation | 0 | | |
+| flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.324 (hold) | | |
+| flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.105 (hold) | | |
 
 The loop rows give the phase margin with the unity-gain frequency in
 parentheses. `tb/loop.sp` builds one schematic memory cell from its three parts
@@ -100,23 +103,34 @@ unity-gain frequency is within 4 % of gm/C of the memory device over the hold
 node (0.244 MHz at tt, printed as sample_unity_estimate_hz), because the
 capacitance at the cascode drain and BUS adds a little to C_H.
 
-Every figure in the table comes from one `.ci/run` in a fresh clone of
-commit 0e6ce43 (`signoff run` on `signoff/isecop.toml` and
-`signoff/copier_bank.toml`, 31 minutes on 8 cores). Where a row has samples or
-loads, the range covers all its runs. The macro rows of both configurations
+Every figure in the table comes from `signoff run` on `signoff/isecop.toml`
+(25 minutes on 8 cores) and on `signoff/copier_bank.toml` at commit 8ca47a9,
+and the flow rows from `signoff sim signoff/isecop.toml flow --corner tt` at
+commit 295b017. Where a row has samples or loads, the range covers all its
+runs. The macro rows of both configurations
 simulate the bank extracted and the other blocks schematic; signoff labels
 them schematic because not every block is drawn, and for that reason it holds
 drawn_copy_accuracy open (a 'tool:' row in `signoff/pending`). The unity-gain
 frequencies of the loop rows come from `signoff sim signoff/isecop.toml loop`
-at each corner. The model, logic and flow rows are not built yet and stand in
+at each corner. The model and logic rows are not built yet and stand in
 `signoff/pending`.
 
-One tt macro run takes 352 s of CPU on one ngspice thread in CI (KLU, gear,
-reltol 1e-4, eight runs side by side), against 868 s with the sequencer as kit
-transistors and 150 s aimed at. The phase generator holds 436 of the run's 580 transistors, and most
-time points fall in the 50 ns after each CLK edge, where its gates switch in
-turn. The shortfall stands in `signoff/pending` (macro_cpu), and
-`doc/design_notes.rst` gives the profile. The sequencer bench takes 69 to 71 s
+`make flow` takes the sequencer RTL through the stock OpenROAD flow
+(`$FLOW_HOME`, platform ihp-sg13g2) on two cores, from scratch in `build/flow`,
+with the design configuration, SDC and step scripts of `flow/`. The flow
+repairs and reports timing at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries with 5 % derates, and the flow bench (`isecop/flow.py`) reads
+the violations left after detailed routing and each corner's worst setup or
+hold slack from the flow's reports, in about 2 minutes. Hold sets both slacks,
+because the 10 us clock leaves about 8 us of setup slack.
+
+One tt macro run logged 365 s of analysis on one ngspice thread in the
+`signoff run` above (KLU, gear, reltol 1e-4, steps of at most 0.1 us, eight
+runs side by side), against 868 s with the sequencer as kit transistors and
+150 s aimed at. The phase generator holds 436 of the run's 580 transistors, and
+most time points fall in the 40 ns after each CLK edge, where its gates switch
+in turn. The shortfall stands in `signoff/pending` (macro_cpu), and
+`doc/design_notes.rst` gives the profile and the attempts. The sequencer bench takes 69 to 71 s
 of CPU at each corner and the phase generator bench 140 to 190 s.
 
 The crossed corners of `doc/crossed_corners.rst` (process against the other
@@ -141,9 +155,10 @@ Both build a Python environment in `build/venv` from `requirements.txt`
 (numpy, scipy, matplotlib, pytest, gdstk), synthesise the sequencer with Yosys to
 `sg13g2_stdcell`, write its transistor netlist and compile its netlist for
 Icarus, and draw the copier bank. They need the tools of the
-image: ngspice, Yosys, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`,
-`signoff`, and the Python named by `$PYTHON_EXE`, whose klayout module runs the
-kit's PCells for the layout.
+image: ngspice, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, and the
+Python named by `$PYTHON_EXE`, whose klayout module runs the kit's PCells for
+the layout.
 
 | Command | Does |
 |---|---|
@@ -156,6 +171,7 @@ kit's PCells for the layout.
 | `make runs` | every recorded run |
 | `make layout` | draws the copier bank and runs DRC, LVS and extraction on it (`signoff run signoff/copier_bank.toml --only drc,lvs,pex -v`) |
 | `make doc/copier_bank_layout.png` | the picture of the drawn bank |
+| `make flow` | the sequencer through the stock OpenROAD flow in `build/flow` |
 | `make model`, `make datasheet` | not built yet (listed in `signoff/pending`) |
 
 ## Layout
@@ -223,8 +239,9 @@ run it.
 | `spice/` | one subcircuit a block, the memory cell's parts, and the macro top |
 | `tb/` | ngspice testbenches, one a bench, the sequencer's Icarus testbench, and `runs.toml`, the configuration of the recorded runs |
 | `rtl/` | sequencer and its Yosys script |
+| `flow/` | OpenROAD flow configuration, SDC and step scripts of the sequencer |
 | `layout/` | gdstk script of the copier bank and its picture |
-| `isecop/` | sizing tables, ngspice runner, trim procedure, standard-cell netlist writer, sampled-noise step |
+| `isecop/` | sizing tables, ngspice runner, trim procedure, standard-cell netlist writer, sampled-noise step, flow bench |
 | `tests/` | pytest, inputs in `tests/cases/` |
 | `signoff/` | sign-off configurations, the specification's limits, `pending` |
 | `doc/` | design review, design notes, recorded runs, layout picture |
