@@ -1,0 +1,97 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+TESTBENCH = Path("tb/sequencer_reset_tb.sv")
+TOP = "sequencer_reset_tb"
+RTL = Path("rtl/sequencer.sv")
+NETLIST = Path("build/sequencer/sequencer.v")
+CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+VIEWS = ("rtl", "netlist")
+TOOLS = ("iverilog", "vvp")
+RESULT = re.compile(r"unknown outputs: (\d+) in reset, (\d+) after release")
+TIME_OUT = 120
+LOG_TAIL = 40
+
+
+class LogicError(Exception):
+    pass
+
+
+def cell_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LogicError("PDK_ROOT is not set, so the cell models cannot be found")
+    folder = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    return [folder / name for name in CELL_MODELS]
+
+
+def sources(view):
+    if view == "rtl":
+        files = [RTL]
+    else:
+        files = [NETLIST, *cell_models()]
+    for path in [TESTBENCH, *files]:
+        if not path.is_file():
+            hint = " (make sequencer)" if path == NETLIST else ""
+            raise LogicError(f"{path} is missing{hint}")
+    return files
+
+
+def run(command, log):
+    try:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=TIME_OUT)
+    except FileNotFoundError:
+        raise LogicError(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise LogicError(f"{command[0]} timed out after {TIME_OUT} s") from None
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-LOG_TAIL:])
+        raise LogicError(f"{command[0]} exited with status {result.returncode} (log {log}):\n{tail}")
+    return result.stdout
+
+
+def parse(output, view):
+    found = [match for match in map(RESULT.fullmatch, output.splitlines()) if match]
+    if len(found) != 1:
+        raise LogicError(f"the {view} simulation gave {len(found)} result lines, not one")
+    return int(found[0][1]), int(found[0][2])
+
+
+def simulate(view, folder):
+    files = sources(view)
+    image = folder / f"reset_{view}.vvp"
+    run(["iverilog", "-g2012", "-s", TOP, "-o", str(image), str(TESTBENCH), *map(str, files)],
+        folder / f"reset_{view}_iverilog.log")
+    output = run(["vvp", "-n", str(image)], folder / f"reset_{view}.log")
+    return parse(output, view)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+    total = 0
+    try:
+        for tool in TOOLS:
+            if shutil.which(tool) is None:
+                raise LogicError(f"{tool} is not on PATH")
+        for view in VIEWS:
+            in_reset, after_release = simulate(view, folder)
+            print(f"{view}: {in_reset} unknown outputs in reset, {after_release} after release",
+                  file=sys.stderr)
+            total += in_reset + after_release
+    except LogicError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    print(f"reset_unknowns = {total}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
