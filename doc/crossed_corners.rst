@@ -172,7 +172,7 @@ with vload 1.5 V.
      - 0.36 pass
      - gap 36.5 to 36.7, overlap 1.87 to 1.88, errors 0 and 0 pass
      - 0 pass
-     - loop 89.7 / 88.0 deg pass, macro 0.225 % (0.052 + 0.173), 8.96 uA, 12.2 fC pass
+     - loop 89.7 / 88.0 deg pass, macro 0.223 % (0.050 + 0.173), 8.96 uA, 12.2 fC pass
    * - ss_85c_2v7
      - 247 pass
      - 19.1 pass
@@ -181,7 +181,7 @@ with vload 1.5 V.
      - 0.10 pass
      - gap 37.5 to 37.7, overlap 2.98 to 2.98, errors 0 and 0 pass
      - 0 pass
-     - loop 89.8 / 88.6 deg pass, macro 0.264 % (0.089 + 0.175), 7.23 uA, 13.3 fC pass
+     - loop 89.8 / 88.6 deg pass, macro 0.202 % (0.027 + 0.175), 7.23 uA, 13.4 fC pass
    * - ss_m40c_3v6
      - 186 pass
      - 19.1 pass
@@ -190,7 +190,7 @@ with vload 1.5 V.
      - 0.10 pass
      - gap 19.8 to 19.9, overlap 1.65 to 1.66, errors 0 and 0 pass
      - 0 pass
-     - loop 89.8 / 88.5 deg pass, macro 0.302 % (0.099 + 0.203), 5.29 uA, 10.3 fC pass
+     - loop 89.8 / 88.5 deg pass, macro 0.302 % (0.099 + 0.203), 5.29 uA, 10.5 fC pass
    * - ff_m40c_3v6
      - 165 pass
      - 18.9 pass
@@ -208,7 +208,7 @@ with vload 1.5 V.
      - 0.14 pass
      - gap 22.6 to 22.8, overlap 1.92 to 1.94, errors 0 and 0 pass
      - 0 pass
-     - loop 89.8 / 87.9 deg pass, macro 0.264 % (0.065 + 0.199), 6.37 uA, 11.2 fC pass
+     - loop 89.8 / 87.9 deg pass, macro 0.252 % (0.053 + 0.199), 6.37 uA, 11.3 fC pass
    * - ff_rc_wcs
      - 185 pass
      - 19.2 pass
@@ -217,7 +217,7 @@ with vload 1.5 V.
      - 0.25 pass
      - gap 31.9 to 32.1, overlap 1.58 to 1.58, errors 0 and 0 pass
      - 0 pass
-     - loop 89.8 / 88.5 deg pass, macro 0.263 % (0.087 + 0.176), 7.38 uA, 11.6 fC pass
+     - loop 89.8 / 88.5 deg pass, macro 0.256 % (0.079 + 0.176), 7.38 uA, 11.5 fC pass
    * - sf_m40c_2v7
      - 212 pass
      - 19.0 pass
@@ -226,7 +226,7 @@ with vload 1.5 V.
      - 0.31 pass
      - gap 21.8 to 22.0, overlap 1.67 to 1.69, errors 0 and 0 pass
      - 0 pass
-     - loop 89.8 / 88.2 deg pass, macro 0.300 % (0.098 + 0.202), 5.67 uA, 11.6 fC pass
+     - loop 89.8 / 88.2 deg pass, macro 0.253 % (0.050 + 0.202), 5.67 uA, 11.7 fC pass
    * - sf_m40c_3v6
      - 173 pass
      - 18.9 pass
@@ -235,7 +235,7 @@ with vload 1.5 V.
      - 0.31 pass
      - gap 19.0 to 19.1, overlap 1.21 to 1.22, errors 0 and 0 pass
      - 0 pass (same run as 2.7 V)
-     - loop 89.8 / 88.2 deg pass, macro 0.312 % (0.111 + 0.202), 5.88 uA, 10.1 fC pass
+     - loop 89.8 / 88.2 deg pass, macro 0.313 % (0.111 + 0.202), 5.88 uA, 10.3 fC pass
    * - fs_m40c_2v7
      - 217 pass
      - 19.1 pass
@@ -244,7 +244,7 @@ with vload 1.5 V.
      - 0.54 pass
      - gap 22.1 to 22.3, overlap 1.78 to 1.80, errors 0 and 0 pass
      - 0 pass
-     - loop 89.8 / 88.2 deg pass, macro 0.294 % (0.091 + 0.203), 5.62 uA, 11.7 fC pass
+     - loop 89.8 / 88.2 deg pass, macro 0.258 % (0.055 + 0.203), 5.62 uA, 11.8 fC pass
    * - fs_m40c_3v6
      - 176 pass
      - 19.0 pass
@@ -253,7 +253,7 @@ with vload 1.5 V.
      - 0.54 pass
      - gap 19.1 to 19.2, overlap 1.30 to 1.31, errors 0 and 0 pass
      - 0 pass (same run as 2.7 V)
-     - loop 89.8 / 88.2 deg pass, macro 0.329 % (0.126 + 0.203), 5.82 uA, 10.4 fC pass
+     - loop 89.8 / 88.2 deg pass, macro 0.329 % (0.126 + 0.203), 5.82 uA, 10.6 fC pass
 
 Failures
 --------
@@ -263,9 +263,14 @@ ff_85c_2v7 and ff_rc_wcs, where its operating point failed with the hold
 nodes left floating (the bench had dropped its ``.ic``, which could not name
 the extracted bank's nets). The bench now instantiates the blocks at its own
 top, so signoff renames the hold nodes and the ``.ic`` holds them discharged,
-and both crossings converge. The ten macro runs were made after that change,
-but before the bench also set every cell's cascode and memory drains to 0 V
-at the start, which only fixes where the operating point starts.
+and both crossings converge. The ten macro runs were remade at commit
+9c4852a, with every cell's cascode and memory drains also set to 0 V at the
+start and the bench's steps limited to 0.1 us. Against the earlier runs, made
+with steps of up to 1 us, the transient part fell at five crossings
+(ss_85c_2v7 from 0.089 to 0.027 %, sf_m40c_2v7 from 0.098 to 0.050 %,
+fs_m40c_2v7 from 0.091 to 0.055 %, ss_rc_bcs from 0.065 to 0.053 % and
+ff_rc_wcs from 0.087 to 0.079 %) and moved by at most 0.002 percentage points
+at the other five.
 Two block benches stopped with timestep too small
 and gave no figure until their numerics were changed:
 
@@ -289,10 +294,10 @@ crossings, separated by commas, and ``C`` is one crossing::
    signoff sim signoff/crossed.toml phase_generator --corner X --samples 0
    signoff sim signoff/crossed.toml sequencer --corner C --samples 0
    signoff sim signoff/crossed.toml loop --corner X --samples 0
-   signoff sim signoff/crossed.toml macro --corner X --samples 0 -j 3
+   signoff sim signoff/crossed.toml macro --corner X --samples 0 -j 8
 
-The loop and macro runs were made from a copy of this configuration with the
-same corners and cells, before their two benches were added to it.
+The loop runs were made from a copy of this configuration with the same
+corners and cells, before the bench was added to it.
 
 The sequencer ran once for each crossing but sf_m40c_3v6 and fs_m40c_3v6,
 because signoff refuses a deck that never reads ``{vdd}`` over corners whose

@@ -90,6 +90,7 @@ that resistor.
 | output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own) | none failed | 0 | 0 | 0 |
+| logic_reset | none unknown | 0 | | |
 | flow_routing | no violation | 0 | | |
 | flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.324 (hold) | | |
 | flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.105 (hold) | | |
@@ -105,15 +106,23 @@ capacitance at the cascode drain and BUS adds a little to C_H.
 
 Every figure in the table comes from `signoff run` on `signoff/isecop.toml`
 (25 minutes on 8 cores) and on `signoff/copier_bank.toml` at commit 8ca47a9,
-and the flow rows from `signoff sim signoff/isecop.toml flow --corner tt` at
-commit 295b017. Where a row has samples or loads, the range covers all its
+the flow rows from `signoff sim signoff/isecop.toml flow --corner tt` at
+commit 295b017, and logic_reset from `signoff sim signoff/isecop.toml logic
+--corner tt` at commit 6bce334. Where a row has samples or loads, the range covers all its
 runs. The macro rows of both configurations
 simulate the bank extracted and the other blocks schematic; signoff labels
 them schematic because not every block is drawn, and for that reason it holds
 drawn_copy_accuracy open (a 'tool:' row in `signoff/pending`). The unity-gain
 frequencies of the loop rows come from `signoff sim signoff/isecop.toml loop`
-at each corner. The model and logic rows are not built yet and stand in
+at each corner. The model rows and logic_bench are not built yet and stand in
 `signoff/pending`.
+
+The logic bench (`isecop/logic.py`) runs the sequencer's reset test
+(`tb/sequencer_reset_tb.sv`) in Icarus on the RTL and on its gate-level netlist
+from `make sequencer`. It counts the SAMPLE, DRIVE and TEST bits that are X or Z
+while RST_N is asserted with CLK running and after the first rising CLK edge
+that follows the release, and reports the sum as logic.reset_unknowns (0 on
+both). pytest runs the RTL schedule testbench `tb/sequencer_tb.sv` in Icarus.
 
 `make flow` takes the sequencer RTL through the stock OpenROAD flow
 (`$FLOW_HOME`, platform ihp-sg13g2) on two cores, from scratch in `build/flow`,
