@@ -225,7 +225,8 @@ One level shifter slowed
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The patch ``tests/cases/slow_shifter.patch`` is a deliberate test change. It
-pulls the inverted output of the SAMPLE1 shifter up through a long pMOS into
+writes the SAMPLE1 shifter out in place of its ``level_shifter`` instance and
+pulls its inverted output up through a long pMOS into
 216 fF of cap_cmim, so A1's sample phase ends and its gate switch opens about
 200 ns late. ``make runs-shifter`` runs the bench on the working tree, copies
 the project to ``build/runs/shifter_copy``, applies the patch there and runs

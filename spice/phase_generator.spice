@@ -1,3 +1,20 @@
+.subckt level_shifter VDDA VDDL VSS IN ON SHIFT
+
+* vddl inverter on minimum lv devices
+XLP IN_N IN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
+XLN IN_N IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* delay table shifter W 2 at L 0.6, 3.0 ns at ss in the block testbench
+XN1 SHIFT_N IN VSS VSS sg13_hv_nmos w=2u l=0.6u
+XN2 SHIFT IN_N VSS VSS sg13_hv_nmos w=2u l=0.6u
+XP1 SHIFT_N SHIFT VDDA VDDA sg13_hv_pmos w=0.3u l=2u
+XP2 SHIFT SHIFT_N VDDA VDDA sg13_hv_pmos w=0.3u l=2u
+
+* buffer, delay table inverter W 0.3
+XONP ON SHIFT_N VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+XONN ON SHIFT_N VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+.ends level_shifter
+
 .subckt phase_generator VDDA VDDL VSS SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4
 + SAMPLE5 SAMPLE6 SAMPLE7 DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST PG_A0 PG_A0_N PB_A0
 + PB_A0_N PO_A0 PO_A0_N PG_A1 PG_A1_N PB_A1 PB_A1_N PO_A1 PO_A1_N PG_A2 PG_A2_N
@@ -7,133 +24,30 @@
 + PO_B3_N TEST_H TEST_HB PARK
 
 * level shifters
-* vddl inverter on minimum lv devices
-* delay table shifter W 2 at L 0.6, 3.0 ns at ss in the block testbench
-* buffers delay table inverter W 0.3
-xsample0_lp sample0_vddl_n SAMPLE0 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample0_ln sample0_vddl_n SAMPLE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample0_n1 sample0_shift_n SAMPLE0 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample0_n2 sample0_shift sample0_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample0_p1 sample0_shift_n sample0_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample0_p2 sample0_shift sample0_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample0_onp sample0_on sample0_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample0_onn sample0_on sample0_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+xsample0 VDDA VDDL VSS SAMPLE0 sample0_on sample0_shift level_shifter
+xsample1 VDDA VDDL VSS SAMPLE1 sample1_on sample1_shift level_shifter
+xsample2 VDDA VDDL VSS SAMPLE2 sample2_on sample2_shift level_shifter
+xsample3 VDDA VDDL VSS SAMPLE3 sample3_on sample3_shift level_shifter
+xsample4 VDDA VDDL VSS SAMPLE4 sample4_on sample4_shift level_shifter
+xsample5 VDDA VDDL VSS SAMPLE5 sample5_on sample5_shift level_shifter
+xsample6 VDDA VDDL VSS SAMPLE6 sample6_on sample6_shift level_shifter
+xsample7 VDDA VDDL VSS SAMPLE7 sample7_on sample7_shift level_shifter
 
-xsample1_lp sample1_vddl_n SAMPLE1 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample1_ln sample1_vddl_n SAMPLE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample1_n1 sample1_shift_n SAMPLE1 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample1_n2 sample1_shift sample1_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample1_p1 sample1_shift_n sample1_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample1_p2 sample1_shift sample1_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample1_onp sample1_on sample1_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample1_onn sample1_on sample1_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xsample2_lp sample2_vddl_n SAMPLE2 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample2_ln sample2_vddl_n SAMPLE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample2_n1 sample2_shift_n SAMPLE2 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample2_n2 sample2_shift sample2_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample2_p1 sample2_shift_n sample2_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample2_p2 sample2_shift sample2_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample2_onp sample2_on sample2_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample2_onn sample2_on sample2_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xsample3_lp sample3_vddl_n SAMPLE3 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample3_ln sample3_vddl_n SAMPLE3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample3_n1 sample3_shift_n SAMPLE3 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample3_n2 sample3_shift sample3_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample3_p1 sample3_shift_n sample3_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample3_p2 sample3_shift sample3_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample3_onp sample3_on sample3_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample3_onn sample3_on sample3_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xsample4_lp sample4_vddl_n SAMPLE4 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample4_ln sample4_vddl_n SAMPLE4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample4_n1 sample4_shift_n SAMPLE4 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample4_n2 sample4_shift sample4_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample4_p1 sample4_shift_n sample4_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample4_p2 sample4_shift sample4_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample4_onp sample4_on sample4_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample4_onn sample4_on sample4_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xsample5_lp sample5_vddl_n SAMPLE5 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample5_ln sample5_vddl_n SAMPLE5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample5_n1 sample5_shift_n SAMPLE5 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample5_n2 sample5_shift sample5_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample5_p1 sample5_shift_n sample5_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample5_p2 sample5_shift sample5_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample5_onp sample5_on sample5_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample5_onn sample5_on sample5_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xsample6_lp sample6_vddl_n SAMPLE6 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample6_ln sample6_vddl_n SAMPLE6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample6_n1 sample6_shift_n SAMPLE6 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample6_n2 sample6_shift sample6_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample6_p1 sample6_shift_n sample6_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample6_p2 sample6_shift sample6_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample6_onp sample6_on sample6_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample6_onn sample6_on sample6_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xsample7_lp sample7_vddl_n SAMPLE7 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xsample7_ln sample7_vddl_n SAMPLE7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsample7_n1 sample7_shift_n SAMPLE7 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample7_n2 sample7_shift sample7_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xsample7_p1 sample7_shift_n sample7_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample7_p2 sample7_shift sample7_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xsample7_onp sample7_on sample7_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xsample7_onn sample7_on sample7_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xdrive0_lp drive0_vddl_n DRIVE0 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xdrive0_ln drive0_vddl_n DRIVE0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdrive0_n1 drive0_shift_n DRIVE0 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive0_n2 drive0_shift drive0_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive0_p1 drive0_shift_n drive0_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive0_p2 drive0_shift drive0_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive0_onp drive0_on drive0_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xdrive0_onn drive0_on drive0_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+* drive shifters with both phases, delay table inverter W 0.3
+xdrive0 VDDA VDDL VSS DRIVE0 drive0_on drive0_shift level_shifter
 xdrive0_offp drive0_off drive0_shift VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xdrive0_offn drive0_off drive0_shift VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xdrive1_lp drive1_vddl_n DRIVE1 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xdrive1_ln drive1_vddl_n DRIVE1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdrive1_n1 drive1_shift_n DRIVE1 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive1_n2 drive1_shift drive1_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive1_p1 drive1_shift_n drive1_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive1_p2 drive1_shift drive1_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive1_onp drive1_on drive1_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xdrive1_onn drive1_on drive1_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+xdrive1 VDDA VDDL VSS DRIVE1 drive1_on drive1_shift level_shifter
 xdrive1_offp drive1_off drive1_shift VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xdrive1_offn drive1_off drive1_shift VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xdrive2_lp drive2_vddl_n DRIVE2 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xdrive2_ln drive2_vddl_n DRIVE2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdrive2_n1 drive2_shift_n DRIVE2 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive2_n2 drive2_shift drive2_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive2_p1 drive2_shift_n drive2_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive2_p2 drive2_shift drive2_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive2_onp drive2_on drive2_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xdrive2_onn drive2_on drive2_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+xdrive2 VDDA VDDL VSS DRIVE2 drive2_on drive2_shift level_shifter
 xdrive2_offp drive2_off drive2_shift VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xdrive2_offn drive2_off drive2_shift VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-
-xdrive3_lp drive3_vddl_n DRIVE3 VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xdrive3_ln drive3_vddl_n DRIVE3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xdrive3_n1 drive3_shift_n DRIVE3 VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive3_n2 drive3_shift drive3_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xdrive3_p1 drive3_shift_n drive3_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive3_p2 drive3_shift drive3_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xdrive3_onp drive3_on drive3_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xdrive3_onn drive3_on drive3_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+xdrive3 VDDA VDDL VSS DRIVE3 drive3_on drive3_shift level_shifter
 xdrive3_offp drive3_off drive3_shift VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xdrive3_offn drive3_off drive3_shift VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
-xtest_lp test_vddl_n TEST VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
-xtest_ln test_vddl_n TEST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xtest_n1 test_shift_n TEST VSS VSS sg13_hv_nmos w=2u l=0.6u
-xtest_n2 test_shift test_vddl_n VSS VSS sg13_hv_nmos w=2u l=0.6u
-xtest_p1 test_shift_n test_shift VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xtest_p2 test_shift test_shift_n VDDA VDDA sg13_hv_pmos w=0.3u l=2u
-xtest_onp test_on test_shift_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xtest_onn test_on test_shift_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+xtest VDDA VDDL VSS TEST test_on test_shift level_shifter
 
 * bus steering latch and gate switch, delay table inverter W 0.3
 * PB_x_N follows PB_x, so its rising edge marks a fully open bus steering.

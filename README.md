@@ -36,7 +36,7 @@ whole-macro run simulates it as its Magic extraction.
 | trim_dac | `spice/trim_dac.spice` | cascoded pMOS legs of 56 + 1, 2, 4, 8, 16 units from VBP, each binary leg steered to IDAC or ground by its TRIM pin |
 | master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
-| phase_generator | `spice/phase_generator.spice` | 13 level shifters from VDDL to VDDA, all-clear interlock, break-before-make BUS steering, make-before-break output steering, PARK for the bus keeper |
+| phase_generator | `spice/phase_generator.spice` | 13 instances of one level_shifter subcircuit from VDDL to VDDA, all-clear interlock, break-before-make BUS steering, make-before-break output steering, PARK for the bus keeper |
 | sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, two-flop synchroniser on TEST_EN |
 
 ## Ports
