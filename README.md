@@ -237,7 +237,21 @@ which simulates the project's benches at the corners of the locked limits and
 judges each row, and on the drawn bank also checks DRC and LVS. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason, and that list is
-printed at the end of `make test`. The benches of the recorded runs are in
+printed at the end of `make test`.
+
+Four planted faults, each a patch in `tests/faults/` whose first lines say that
+it is a deliberate test bug, show that the checks catch a designer's slip.
+signoff applies each to a copy of the project and reruns the row or check
+that it names, at every corner and sample.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| dac_leg_on_wrong_bit | the trim DAC's 4-unit leg steered by TRIM3 | trim_lsb (a nine-unit step from code 7 to 8) |
+| regulator_cap_on_input | the regulator's compensation capacitor on the memory drain | hold_loop_margin (21 to 23 deg) |
+| drive_without_reset | DRIVE left out of the sequencer's reset | logic_reset |
+| dummy_on_cascode_drain | the drawn dummy switch with one end on X instead of the hold node | LVS of `signoff/copier_bank.toml` |
+
+The benches of the recorded runs are in
 `tb/runs.toml`, which holds no row and lies outside `signoff/`, so CI does not
 run it.
 
@@ -251,6 +265,6 @@ run it.
 | `flow/` | OpenROAD flow configuration, SDC and step scripts of the sequencer |
 | `layout/` | gdstk script of the copier bank and its picture |
 | `isecop/` | sizing tables, ngspice runner, trim procedure, standard-cell netlist writer, sampled-noise step, flow bench |
-| `tests/` | pytest, inputs in `tests/cases/` |
+| `tests/` | pytest, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the specification's limits, `pending` |
 | `doc/` | design review, design notes, recorded runs, layout picture |
