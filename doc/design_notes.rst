@@ -156,7 +156,9 @@ With trtol 1 and steps of at most 0.1 us the tt run took 48925 Newton
 iterations, 11212 accepted and 3956 rejected time points, and 365 s in the
 ``signoff run`` of ``signoff/isecop.toml`` at commit 8ca47a9, with eight runs
 side by side. That configuration took 25 minutes and 173 CPU minutes on 8
-cores, every one of its 27 macro runs giving a figure.
+cores, every one of its 27 macro runs giving a figure. In the fresh-clone
+``.ci/run`` at commit eb00a2a the same tt run logged 420 s, the 27 macro runs
+187 minutes and the drawn bank's 6 another 40, and CI took 2593 s.
 
 Hold nodes at the start
 -----------------------

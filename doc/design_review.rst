@@ -156,7 +156,8 @@ faults were in verification and in the cost of the whole-macro run.
        solves with KLU, and the sequencer's transistor netlist has a bench of
        its own at every corner. One tt run now logs about 365 s with eight
        runs side by side, still over the 150 s aimed at (design notes, cost of
-       the macro run), and CI takes about 30 minutes on 8 cores.
+       the macro run), and CI took 43 minutes on 8 cores (fresh-clone
+       ``.ci/run`` at commit eb00a2a).
      - the CPU time in the log of each macro run; ``.ci/run``'s elapsed time;
        sequencer bench (sequencer_schedule)
    * - 14
