@@ -142,15 +142,17 @@ Letting the bench keep trtol at 7 (``set xtrtol=7``, see the tolerances
 below) took the tt run to 28185 iterations and 5281 accepted points, 1.65
 times fewer, and with steps of at most 0.1 us the copy error stayed within
 0.001 percentage points of trtol 1 at tt, ss and ff. It was given up because
-the transient stopped with "timestep too small": with KLU at four of seven
-hand runs (tt, ss and ff), and with the Sparse solver, which passed the
-nominal runs at all three corners, at 10 of the first 19 runs of the models
-configuration (8 stops 27 to 33 ns after a CLK edge, at the end of the clear
-delay or at the closing, and 2 failed operating points at ss). One of the KLU stops came 1.2 us
-into a first sample at ff, as the memory device's gate crossed threshold.
-Replacing the clear delay's MOS capacitor by cmim and shortening the weak
-pull-up of ``clear_n`` (the long devices whose gates switch there) moved the
-stops but did not remove them, so the phase generator keeps its circuit.
+the transient stopped with "timestep too small". With KLU it stopped at four
+of seven hand runs at tt, ss and ff, once 1.2 us into a first sample at ff as
+the memory device's gate crossed threshold. Most of these hand runs were made
+on a variant of the phase generator in which the clear delay's MOS capacitor
+was cmim and the weak pull-up of ``clear_n`` was short, since the long devices
+whose gates switch there were suspected. On that variant the Sparse solver
+passed the nominal runs at all three corners, but stopped 10 of the first 19
+runs of the models configuration (8 stops 27 to 33 ns after a CLK edge, at
+the end of the clear delay or at the closing, and 2 failed operating points at
+ss). The variant moved the stops without removing them, so the phase
+generator keeps its circuit and the bench keeps trtol at 1.
 
 With trtol 1 and steps of at most 0.1 us the tt run took 48925 Newton
 iterations, 11212 accepted and 3956 rejected time points, and 365 s in the
@@ -195,20 +197,23 @@ ngspice sets trtol to 1 in any deck that holds an XSPICE device ("Reducing
 trtol to 1 for xspice 'A' devices" in the log), unless the control variable
 ``xtrtol`` says otherwise. The co-simulated sequencer therefore moved the
 macro bench from the default trtol of 7, which the all-analog first cut had
-run at, to 1. Runs at ss with trtol 7, 1 and 0.3 then showed that the counted
-B cells' first intervals carry an integration error: their copy error was
-0.410, 0.116 and 0.035% (transient part, schematic cells, one hand run each,
-all at reltol 1e-4 with steps of up to 1 us), while the A cells' second
-intervals gave 0.02% in all three. A B cell's first sample starts from a
-discharged C_H, which the master charges for about 4 us before the sampling
-loop (0.2 MHz at ss) settles; in steps of 1 us the slow tail of that settling
-is integrated coarsely, and the error stays in the held value. With steps of
-at most 0.1 us, trtol 7, 1 and 0.3 gave 0.038, 0.039 and 0.040% at ss, trtol
-7 and 1 gave 0.071 and 0.072% at tt and 0.090 and 0.091% at ff. The macro
-bench now limits its step to 0.1 us and keeps trtol at 1, which costs about 4%
-more Newton iterations. The earlier figures of the B cells at ss (0.11 to
-0.13% in the models configuration, 0.33 to 0.35% in the first cut) were
-mostly this error.
+run at, to 1. Hand runs at ss with trtol 7, 1 and 0.3 (transient part, bank
+extracted, reltol 1e-4, steps of up to 1 us, on the phase generator variant of
+the cost section) then showed that the counted B cells' first intervals carry
+an integration error: their copy error was 0.410, 0.116 and 0.035%, while the
+A cells' second intervals gave 0.02% in all three. A B cell's first sample
+starts from a discharged C_H, which the master charges for about 4 us before
+the sampling loop (0.2 MHz at ss) settles. In steps of 1 us the slow tail of
+that settling is integrated coarsely, and the error stays in the held value.
+With steps of at most 0.1 us the same variant gave 0.038, 0.039 and 0.040% at
+ss for trtol 7, 1 and 0.3, 0.071 and 0.072% at tt and 0.090 and 0.091% at ff
+for trtol 7 and 1. On the kept circuit at trtol 1, ss gave 0.117% with 1 us
+steps (a hand run of the deck that ``signoff sim`` wrote at commit 8a19330) and
+0.039% with 0.1 us steps (``signoff run`` at commit 8ca47a9), and trtol 0.3
+gave 0.039% too (hand run). The macro bench now limits its step to 0.1 us
+and keeps trtol at 1, which costs about 4% more Newton iterations. The earlier
+figures of the B cells at ss (0.11 to 0.13% in the models configuration, 0.33
+to 0.35% in the first cut) were mostly this error.
 
 Timestep too small in the clear delay
 -------------------------------------
