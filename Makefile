@@ -92,7 +92,7 @@ runs: runs-ramp runs-test runs-clock runs-shifter
 runs-test: sequencer build/layout/copier_bank.gds
 	$(RUNS_SIM) test_mode --corner tt --out build/runs/test_running
 	@$(call run_figures,test_running,test_start_slot test_end_slot test_reading_error_pct held_through_test_error_pct copy_error_transient_pct)
-	$(RUNS_SIM) clock_stop --corner tt --at gap=200u --at test_on=120u --at test_off=200u --out build/runs/test_stopped
+	$(RUNS_SIM) clock_stop --corner tt --at gap=200u --at test_on=140u --at test_off=220u --out build/runs/test_stopped
 	@$(call run_figures,test_stopped,test_stopped_ua test_steering_peak_v test_steering_restart_v droop_pct hold_droop_mv_per_ms)
 
 runs-clock: sequencer build/layout/copier_bank.gds

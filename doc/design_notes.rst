@@ -264,6 +264,18 @@ falls with the delayed clear, two stages before a steering closes, and clear
 rises only while a cell or TEST asks for BUS, so with no request (in reset) the
 keeper keeps BUS.
 
+Release of RST_N
+----------------
+
+RST_N cleared the slot registers directly, so a release that landed within
+the flops' removal time of a rising CLK edge could leave the pointer and
+SAMPLE out of step and make the first round skip a cell. RST_N now asserts
+at once and is released through two flip-flops, so the slot registers leave
+reset just after a CLK edge. The first SAMPLE comes at the third rising CLK
+edge after RST_N rises, 20 us later than before at 100 kHz, and the macro
+bench, the sequencer bench and the recorded-run decks place their slots from
+30 us on.
+
 Open points of the first cut
 ----------------------------
 
@@ -272,8 +284,6 @@ These were seen while the blocks were built and are not yet fixed:
 - Test mode starts at the third rising CLK edge after TEST_EN rises, and
   refresh resumes at the third edge after it falls, because TEST_EN passes two
   synchronising flops before the slot register takes it.
-- RST_N is not synchronised to CLK. A release that lands on a clock edge can
-  make the first round skip a cell.
 - PG_x_N, which drives the dummy switch, changes about one inverter delay
   before PG_x, so the dummy does not switch exactly with the gate switch.
 - With VDDA below about 1 V on a slow supply ramp, the TEST pin, held at 1.0 V

@@ -99,6 +99,14 @@ runs with CLK stopped take steps of up to 1 us. The 1 ms run at ff was made
 before the decks also set every cell's cascode and memory drains to 0 V at the
 start, which only fixes where the operating point starts.
 
+Every whole-macro run below was made before RST_N was released through its
+synchroniser, with the first slot at 10 us, and the times and commands in
+this section are those of the runs as made. The synchroniser delays the whole
+schedule by two CLK periods, so the decks and the make targets now place every
+slot, CLK stop and test request 20 us later (``test_on=140u``
+and ``test_off=220u`` for test_stopped). The runs have not been made again on
+the moved decks, and their figures stand as recorded.
+
 Test mode with CLK running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -7,6 +7,8 @@ module sequencer (
     output logic       TEST
 );
 
+    logic       reset_meta;
+    logic       reset_n;
     logic       test_meta;
     logic       test_sync;
     logic [2:0] pointer;
@@ -20,9 +22,20 @@ module sequencer (
         end
     endfunction
 
-    // test request synchroniser
+    // RST_N asserts at once and is released on the second CLK edge, so the
+    // slot registers never see a release close to their own edge
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
+            reset_meta <= 1'b0;
+            reset_n    <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n    <= reset_meta;
+        end
+
+    // test request synchroniser
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
             test_meta <= 1'b0;
             test_sync <= 1'b0;
         end else begin
@@ -31,8 +44,8 @@ module sequencer (
         end
 
     // slot registers
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
             pointer <= '0;
             SAMPLE  <= '0;
             DRIVE   <= '0;

@@ -104,10 +104,11 @@ save xbank:out0#branch xbank:out1#branch xbank:out2#branch xbank:out3#branch
 * 0.08 percentage points at ss; trtol 0.3 then gives the same copy error within
 * 0.001 (doc/design_notes.rst, tolerances of the macro bench).
 option klu
-tran 1u 170u 0 0.1u
+tran 1u 190u 0 0.1u
 let master = abs(xmir:bus#branch)
 
-* counted hold intervals: B_k from slot k+5, A_k again from slot k+9, slot s starting at 10 us + s * 10 us
+* counted hold intervals: B_k from slot k+5, A_k again from slot k+9, slot s
+* starting at 30 us + s * 10 us, after the two CLK edges of the reset synchroniser
 let worst = 0
 let glitch = 0
 let c = 0
@@ -118,7 +119,7 @@ while c < 8
   else
     let first = c + 1
   end
-  let t1 = 10e-6 + first * 10e-6
+  let t1 = 30e-6 + first * 10e-6
   let t2 = t1 + 40e-6
   let tm = t1 - 20e-9
   let tg = t1 + 2e-6
@@ -153,7 +154,7 @@ while c < 8
 end
 
 * analog supply over the last round
-meas tran iavdd avg VDDA#branch from=90u to=170u
+meas tran iavdd avg VDDA#branch from=110u to=190u
 let supply = abs(iavdd) * 1e6
 
 * the sampled-noise estimate is added by isecop.noise after the run

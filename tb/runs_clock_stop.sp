@@ -5,7 +5,8 @@ ISECOP whole macro with CLK stopped after the first round
 .param vdd=3.3 vddl=1.2 vload=1.5 code=14
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* CLK stops after its edge at 90 us and gives three more edges after the gap.
+* CLK stops after its edge at 110 us, the first round's last, and gives three
+* more edges after the gap.
 * TEST_EN is high from test_on to test_off, by default never.
 .param gap=1m test_on=1 test_off=1.1
 
@@ -54,8 +55,8 @@ VT1 TRIM1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT0 TRIM0 0 {vdd*(code-2*floor(code/2))}
 
 * clock, reset and test request through 1 kOhm with 5 ns edges
-VCLK CLKA 0 PULSE(0 {vddl} 9.995u 5n 5n 4.995u 10u 9)
-VRESTART CLKS CLKA PULSE(0 {vddl} {89.995u+gap} 5n 5n 4.995u 10u 3)
+VCLK CLKA 0 PULSE(0 {vddl} 9.995u 5n 5n 4.995u 10u 11)
+VRESTART CLKS CLKA PULSE(0 {vddl} {109.995u+gap} 5n 5n 4.995u 10u 3)
 RCLK CLKS CLK 1k
 VRST RSTS 0 PWL(0 0 5u 0 5.005u {vddl})
 RRST RSTS RST_N 1k
@@ -90,7 +91,7 @@ VL3 L3 0 {vload}
 .probe i(Xmir,6)
 .probe i(Xbank,5) i(Xbank,6) i(Xbank,7) i(Xbank,8)
 
-.tran 1u {gap+120u} 0 1u
+.tran 1u {gap+140u} 0 1u
 
 .control
 save xmir:bus#branch vtest#branch
@@ -104,10 +105,12 @@ let master = abs(xmir:bus#branch)
 let half = mean(vdda) / 2
 let halfl = vecmax(clk) / 2
 
-* the gap, slot s starting at 10 us + s * 10 us
-meas tran last_edge when clk=$&halfl rise=9
-meas tran restart_edge when clk=$&halfl rise=10
-let stop_slot = floor((last_edge - 10e-6) / 10e-6 + 0.5)
+* the gap, slot s starting at 30 us + s * 10 us, after the two CLK edges of
+* the reset synchroniser
+let origin = 30e-6
+meas tran last_edge when clk=$&halfl rise=11
+meas tran restart_edge when clk=$&halfl rise=12
+let stop_slot = floor((last_edge - origin) / 10e-6 + 0.5)
 let gap_us = (restart_edge - last_edge) * 1e6
 echo "gap_us = $&gap_us"
 
@@ -132,7 +135,7 @@ while i < 4
   let sampled = stop_slot - 4 + i
   let c = sampled - 8 * floor(sampled / 8)
   let k = c - 4 * floor(c / 4)
-  let tm = 10e-6 + (sampled + 1) * 10e-6 - 20e-9
+  let tm = origin + (sampled + 1) * 10e-6 - 20e-9
   meas tran im find master at=$&tm
   if k = 0
     let iout = abs(xbank:out0#branch)

@@ -91,10 +91,11 @@ save vdda sample1 sample2 test_h bus vbp vbn idac
 save pg_a0 pg_a1 pg_a2 pg_a3 pg_b0 pg_b1 pg_b2 pg_b3
 save pb_a0 pb_a1 pb_a2 pb_a3 pb_b0 pb_b1 pb_b2 pb_b3
 option klu
-tran 1u 170u 0 0.1u
+tran 1u 190u 0 0.1u
 let master = abs(xmir:bus#branch)
 
-* counted hold intervals: B_k from slot k+5, A_k again from slot k+9, slot s starting at 10 us + s * 10 us
+* counted hold intervals: B_k from slot k+5, A_k again from slot k+9, slot s
+* starting at 30 us + s * 10 us, after the two CLK edges of the reset synchroniser
 let worst = 0
 let glitch = 0
 let c = 0
@@ -105,7 +106,7 @@ while c < 8
   else
     let first = c + 1
   end
-  let t1 = 10e-6 + first * 10e-6
+  let t1 = 30e-6 + first * 10e-6
   let t2 = t1 + 40e-6
   let tm = t1 - 20e-9
   let tg = t1 + 2e-6
@@ -140,7 +141,7 @@ while c < 8
 end
 
 * analog supply over the last round
-meas tran iavdd avg VDDA#branch from=90u to=170u
+meas tran iavdd avg VDDA#branch from=110u to=190u
 let supply = abs(iavdd) * 1e6
 
 echo "copy_error_transient_pct = $&worst"
@@ -150,7 +151,7 @@ echo "glitch_fc = $&glitch"
 * master, BUS and bias at the end of every slot
 let s = 0
 while s < 16
-  let ts = 20e-6 + s * 10e-6 - 20e-9
+  let ts = 40e-6 + s * 10e-6 - 20e-9
   meas tran trace_master find master at=$&ts
   meas tran trace_bus find v(bus) at=$&ts
   meas tran trace_vbp find v(vbp) at=$&ts

@@ -5,7 +5,7 @@ ISECOP whole macro with TEST_EN toggled mid-slot while CLK runs
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * TEST_EN rises 3 us into slot 3 and falls 5 us into slot 7
-.param test_on=43u test_off=85u
+.param test_on=63u test_off=105u
 
 .include spice/isecop.spice
 Xref VDDA 0 VBP VBPC VBN VBNC reference
@@ -94,7 +94,7 @@ save vdda test_en test_h
 save pg_a0 pg_a1 pg_a2 pg_a3 pg_b0 pg_b1 pg_b2 pg_b3
 save pb_a0 pb_a1 pb_a2 pb_a3 pb_b0 pb_b1 pb_b2 pb_b3
 option klu
-tran 1u 190u 0 0.1u
+tran 1u 210u 0 0.1u
 let master = abs(xmir:bus#branch)
 let half = mean(vdda) / 2
 let halfl = vecmax(test_en) / 2
@@ -107,17 +107,19 @@ foreach cell a0 a1 a2 a3 b0 b1 b2 b3
   let buses = (buses + v(pb_{$cell}) + abs(buses - v(pb_{$cell}))) / 2
 end
 
-* test mode entry and exit, slot s starting at 10 us + s * 10 us
+* test mode entry and exit, slot s starting at 30 us + s * 10 us, after the
+* two CLK edges of the reset synchroniser
+let origin = 30e-6
 meas tran request_rise when test_en=$&halfl rise=1
 meas tran request_fall when test_en=$&halfl fall=1
 meas tran steering_rise when v(test_h)=$&half rise=1
 meas tran steering_fall when v(test_h)=$&half fall=1
-let test_start_slot = floor((steering_rise - 10e-6) / 10e-6)
-let test_end_slot = floor((steering_fall - 10e-6) / 10e-6)
-let test_start_delay_ns = (steering_rise - 10e-6 - test_start_slot * 10e-6) * 1e9
-let test_end_delay_ns = (steering_fall - 10e-6 - test_end_slot * 10e-6) * 1e9
-let test_start_edges = test_start_slot - floor((request_rise - 10e-6) / 10e-6)
-let test_end_edges = test_end_slot - floor((request_fall - 10e-6) / 10e-6)
+let test_start_slot = floor((steering_rise - origin) / 10e-6)
+let test_end_slot = floor((steering_fall - origin) / 10e-6)
+let test_start_delay_ns = (steering_rise - origin - test_start_slot * 10e-6) * 1e9
+let test_end_delay_ns = (steering_fall - origin - test_end_slot * 10e-6) * 1e9
+let test_start_edges = test_start_slot - floor((request_rise - origin) / 10e-6)
+let test_end_edges = test_end_slot - floor((request_fall - origin) / 10e-6)
 echo "test_start_slot = $&test_start_slot"
 echo "test_start_delay_ns = $&test_start_delay_ns"
 echo "test_start_edges = $&test_start_edges"
@@ -142,13 +144,13 @@ let gate_in_test_v = gate_peak
 echo "gate_in_test_v = $&gate_in_test_v"
 
 * tester's reading in each test slot against the master before test mode
-let t0 = 10e-6 + test_start_slot * 10e-6 - 20e-9
+let t0 = origin + test_start_slot * 10e-6 - 20e-9
 meas tran master_before find master at=$&t0
 let itest = abs(vtest#branch)
 let reading_worst = 0
 let s = test_start_slot
 while s < test_end_slot
-  let ta = 10e-6 + s * 10e-6
+  let ta = origin + s * 10e-6
   let tb = ta + 10e-6
   meas tran reading avg itest from=$&ta to=$&tb
   let reading_err = abs(reading / abs(master_before) - 1) * 100
@@ -185,8 +187,8 @@ while pass < 2
     end
     let c = due - 8 * floor(due / 8)
     let k = c - 4 * floor(c / 4)
-    let t1 = 10e-6 + (sampled + 1) * 10e-6
-    let t2 = 10e-6 + until * 10e-6
+    let t1 = origin + (sampled + 1) * 10e-6
+    let t2 = origin + until * 10e-6
     let tm = t1 - 20e-9
     meas tran im find master at=$&tm
     if k = 0

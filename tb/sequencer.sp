@@ -27,20 +27,20 @@ VDDL VDDL 0 {vddl}
 
 * clock, reset and test request through 1 kOhm with 5 ns edges
 * rising CLK edges at n * 10 us, RST_N released at 2.5 us, TEST_EN high for
-* one period from 37.5 us, so that test takes the sixth slot alone
+* one period from 57.5 us, so that test takes the sixth slot after reset alone
 VCLK CLKS 0 PULSE(0 {vddl} 9.995u 5n 5n 4.995u 10u)
 RCLK CLKS CLK 1k
 VRST RSTS 0 PWL(0 0 2.5u 0 2.505u {vddl})
 RRST RSTS RST_N 1k
-VTEN TENS 0 PWL(0 0 37.5u 0 37.505u {vddl} 47.5u {vddl} 47.505u 0)
+VTEN TENS 0 PWL(0 0 57.5u 0 57.505u {vddl} 67.5u {vddl} 67.505u 0)
 RTEN TENS TEST_EN 1k
 
 * time points through every input edge, drive nothing
 VSTEPS STEPS 0 PWL(0 0 1n 0 2n 0 3n 0 4996n 0 4997n 0 4998n 0 4999n 0 5000n 0 5001n 0 5002n 0 5003n 0
 + 9996n 0 9997n 0 9998n 0 9999n 0 10u 0) r=0
 VINPUTS INPUTS 0 PWL(0 0 2499n 0 2500n 0 2501n 0 2502n 0 2503n 0 2504n 0 2505n 0 2506n 0 2507n 0
-+ 37499n 0 37500n 0 37501n 0 37502n 0 37503n 0 37504n 0 37505n 0 37506n 0 37507n 0
-+ 47499n 0 47500n 0 47501n 0 47502n 0 47503n 0 47504n 0 47505n 0 47506n 0 47507n 0)
++ 57499n 0 57500n 0 57501n 0 57502n 0 57503n 0 57504n 0 57505n 0 57506n 0 57507n 0
++ 67499n 0 67500n 0 67501n 0 67502n 0 67503n 0 67504n 0 67505n 0 67506n 0 67507n 0)
 
 * loads, the next stage
 XLS0 SAMPLE0 VDDL 0 shifter_input
@@ -61,15 +61,15 @@ XLT TEST VDDL 0 shifter_input
 save v(VDDL) v(CLK) v(TEST_EN) v(TEST) VDDL#branch
 save v(SAMPLE0) v(SAMPLE1) v(SAMPLE2) v(SAMPLE3) v(SAMPLE4) v(SAMPLE5) v(SAMPLE6) v(SAMPLE7)
 save v(DRIVE0) v(DRIVE1) v(DRIVE2) v(DRIVE3)
-tran 100n 104u 0 1u
+tran 100n 124u 0 1u
 rusage all
 
 * expected slots: the cell sampled (8 for none), the slot whose drive pattern
-* holds and test; slot 0 is reset, slot 6 is test and slot 10 is the wrap,
-* which the run ends 4 us into
-compose sampled values 8 0 1 2 3 4 8 5 6 7 0
-compose pattern values 0 0 1 2 3 4 5 5 6 7 0
-compose testing values 0 0 0 0 0 0 1 0 0 0 0
+* holds and test; slot 0 is reset, slots 1 and 2 are the reset synchroniser,
+* slot 8 is test and slot 12 is the wrap, which the run ends 4 us into
+compose sampled values 8 8 8 0 1 2 3 4 8 5 6 7 0
+compose pattern values 0 0 0 0 1 2 3 4 5 5 6 7 0
+compose testing values 0 0 0 0 0 0 0 0 1 0 0 0 0
 let slots = length(sampled)
 let supply = v(VDDL)[0]
 let half = supply / 2
@@ -77,7 +77,7 @@ let half = supply / 2
 * passes are counted, so a failed measurement is an error
 let checks = 1
 let passes = 0
-let stop = 104e-6
+let stop = 124e-6
 if time[length(time) - 1] > stop - 1e-9
   let passes = 1
 end
@@ -152,7 +152,7 @@ let schedule_errors = checks - passes
 echo "schedule_checks = $&checks"
 echo "schedule_errors = $&schedule_errors"
 
-meas tran supply_average avg VDDL#branch from=10u to=104u
+meas tran supply_average avg VDDL#branch from=10u to=124u
 let supply_ua = abs(supply_average) * 1e6
 echo "supply_ua = $&supply_ua"
 .endc

@@ -5,6 +5,8 @@ module sequencer_reset_tb;
     localparam int PERIOD = 10_000;
     localparam int SETTLE = 1_000;
     localparam int RESET_SLOTS = 3;
+    // two edges for the reset synchroniser and the first slot
+    localparam int RELEASE_SLOTS = 3;
 
     logic       CLK = 1'b0;
     // left unknown until time zero, so that asserting it is an edge for the rtl
@@ -41,17 +43,20 @@ module sequencer_reset_tb;
         // release between edges
         @(negedge CLK);
         #(PERIOD / 4) RST_N = 1'b1;
-        @(posedge CLK);
-        #SETTLE;
-        after_release = unknowns();
-        $display("after release: TEST DRIVE SAMPLE = %b %b %b", TEST, DRIVE, SAMPLE);
+        after_release = 0;
+        repeat (RELEASE_SLOTS) begin
+            @(posedge CLK);
+            #SETTLE;
+            after_release += unknowns();
+            $display("after release: TEST DRIVE SAMPLE = %b %b %b", TEST, DRIVE, SAMPLE);
+        end
 
         $display("unknown outputs: %0d in reset, %0d after release", in_reset, after_release);
         $finish;
     end
 
     initial begin
-        #((RESET_SLOTS + 10) * PERIOD);
+        #((RESET_SLOTS + RELEASE_SLOTS + 10) * PERIOD);
         $display("FAIL: time-out at %0t ns", $time);
         $fatal(1);
     end

@@ -5,7 +5,7 @@ module sequencer_tb;
     localparam int PERIOD = 10_000;
     localparam int SETTLE = 1_000;
 
-    // test_en passes two synchroniser flops before the slot registers see it
+    // test_en and the release of RST_N each pass two synchroniser flops
     localparam int SYNC_SLOTS = 2;
 
     logic       CLK = 1'b0;
@@ -64,6 +64,14 @@ module sequencer_tb;
         end
     endtask
 
+    task automatic release_slots;
+        repeat (SYNC_SLOTS) begin
+            @(posedge CLK);
+            #SETTLE;
+            check("reset release", outputs(), '0);
+        end
+    endtask
+
     task automatic test_slots(int count);
         repeat (count) begin
             @(posedge CLK);
@@ -100,6 +108,7 @@ module sequencer_tb;
         check("in reset with CLK running", outputs(), '0);
         @(negedge CLK);
         #(PERIOD / 4) RST_N = 1'b1;
+        release_slots();
 
         // two rounds
         normal_slots(16);
@@ -142,6 +151,7 @@ module sequencer_tb;
         @(negedge CLK);
         #(PERIOD / 4) RST_N = 1'b1;
         next_cell = 0;
+        release_slots();
         normal_slots(SYNC_SLOTS);
         test_slots(2);
         #(PERIOD / 4) TEST_EN = 1'b0;

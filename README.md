@@ -37,7 +37,7 @@ whole-macro run simulates it as its Magic extraction.
 | master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
 | phase_generator | `spice/phase_generator.spice` | 13 instances of one level_shifter subcircuit from VDDL to VDDA, all-clear interlock, break-before-make BUS steering, make-before-break output steering, PARK for the bus keeper |
-| sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, two-flop synchroniser on TEST_EN |
+| sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, two-flop synchronisers on TEST_EN and on the release of RST_N |
 
 ## Ports
 
@@ -47,7 +47,7 @@ whole-macro run simulates it as its Magic extraction.
 | VDDL | supply | 1.2 V | sequencer supply |
 | VSS | ground | | common ground |
 | CLK | input | VDDL | 100 kHz refresh clock, one slot a period |
-| RST_N | input | VDDL | active-low reset of the sequencer |
+| RST_N | input | VDDL | active-low reset of the sequencer, asserted at once and released on the second CLK edge |
 | TEST_EN | input | VDDL | test request, taken at a slot boundary after two flops |
 | TRIM[4:0] | input | VDDA | static trim code, 0 gives the least current, 14 is nominal |
 | TEST | output | analog | master current in test mode, held at 1.0 V by the tester |
@@ -120,8 +120,9 @@ at each corner. The model rows and logic_bench are not built yet and stand in
 The logic bench (`isecop/logic.py`) runs the sequencer's reset test
 (`tb/sequencer_reset_tb.sv`) in Icarus on the RTL and on its gate-level netlist
 from `make sequencer`. It counts the SAMPLE, DRIVE and TEST bits that are X or Z
-while RST_N is asserted with CLK running and after the first rising CLK edge
-that follows the release, and reports the sum as logic.reset_unknowns (0 on
+while RST_N is asserted with CLK running and after each of the three rising
+CLK edges that follow the release (two for the reset synchroniser and the
+first slot), and reports the sum as logic.reset_unknowns (0 on
 both). pytest runs the RTL schedule testbench `tb/sequencer_tb.sv` in Icarus.
 
 `make flow` takes the sequencer RTL through the stock OpenROAD flow
