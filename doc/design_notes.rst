@@ -264,6 +264,21 @@ falls with the delayed clear, two stages before a steering closes, and clear
 rises only while a cell or TEST asks for BUS, so with no request (in reset) the
 keeper keeps BUS.
 
+Parameters of the real-number model
+-----------------------------------
+
+Icarus 13 refused an element of a real array as the target of
+``$value$plusargs`` ("must be a variable, found a vpiMemoryWord"), and it
+could not evaluate ``$bitstoreal`` in a real localparam. Each DAC leg of
+``model/trim_dac.sv`` therefore has its own real variable, and the NaN that an
+unknown TRIM or test bit gives is written as ``0.0 / 0.0``.
+
+The model_trim bench first took the DAC legs from one DC sweep of a code
+source decoded to the TRIM pins, as the dac bench does. On the master path
+that sweep took 9 s for 17 codes, while an operating point a code, with the
+TRIM sources changed by ``alter``, takes about 0.5 s. The bench now runs one
+operating point for each code that it needs.
+
 Open points of the first cut
 ----------------------------
 
