@@ -16,8 +16,8 @@ TRIM_TEMP_C = 27.0
 TRIM_VDDA_V = 3.3
 TEMPERATURES_C = (-40.0, 85.0)
 SUPPLIES_V = (2.7, 3.6)
-LEG_UNITS = {4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
-BIT_CODES = {bit: 1 << bit for bit in LEG_UNITS}
+LEG_BITS = (4, 3, 2, 1, 0)
+BIT_CODES = {bit: 1 << bit for bit in LEG_BITS}
 BLOCK_CODES = (0, 16, 8, 4, 2, 1, trim.NOMINAL_CODE)
 CODES = range(trim.LAST_CODE + 1)
 
@@ -188,19 +188,27 @@ def spread_from(samples):
     units = np.array([sample["reference_unit_ua"] for sample in samples])
     ratios = np.array([sample["master_mirror_ratio"] for sample in samples])
 
-    # a leg in units of base/56 carries its own mismatch and that of the base leg
+    # A leg of n units, counted in units of base/56, varies by n + n^2/56 squared
+    # unit sigmas, its own mismatch and that of the base leg. A leg that carries
+    # no current shows no mismatch and is left out.
     per_leg = []
-    for bit, units_drawn in LEG_UNITS.items():
+    for bit in LEG_BITS:
         legs = np.array([sample[f"trim_dac_leg{bit}_units"] for sample in samples])
-        variance = np.var(legs / legs.mean(), ddof=1)
-        per_leg.append(variance / (1 / units_drawn + 1 / trim.BASE_UNITS))
+        size = legs.mean()
+        if size >= 0.5:
+            per_leg.append(np.var(legs, ddof=1) / (size + size ** 2 / trim.BASE_UNITS))
+    if not per_leg:
+        raise ModelError("no DAC leg carries current in the mismatch runs")
     unit_variance = float(np.mean(per_leg))
 
     unit_current_variance = np.var(units / units.mean(), ddof=1)
     reference_variance = max(unit_current_variance - unit_variance / trim.BASE_UNITS, 0.0)
     spread = Spread(math.sqrt(unit_variance), math.sqrt(reference_variance),
                     float(np.std(ratios / ratios.mean(), ddof=1)))
-    if spread.unit_sigma == 0 and spread.reference_sigma == 0 and spread.ratio_sigma == 0:
+    values = (spread.unit_sigma, spread.reference_sigma, spread.ratio_sigma)
+    if not all(math.isfinite(value) for value in values):
+        raise ModelError(f"mismatch spread is not finite: {spread}")
+    if not any(values):
         raise ModelError("every mismatch run gave the same currents, so mismatch did not act")
     return spread
 
@@ -209,15 +217,16 @@ def spread_from(samples):
 
 def draw(seed, nominal, spread):
     rng = np.random.default_rng(seed)
-    normal = rng.standard_normal(2 + len(LEG_UNITS) + 1)
+    normal = rng.standard_normal(2 + len(LEG_BITS) + 1)
     parameters = dict(nominal)
     parameters["reference_unit_ua"] = nominal["reference_unit_ua"] * (1 + spread.reference_sigma * normal[0])
-    parameters["trim_dac_base_units"] = nominal["trim_dac_base_units"] * (
-        1 + spread.unit_sigma / math.sqrt(trim.BASE_UNITS) * normal[1])
-    for index, (bit, units_drawn) in enumerate(LEG_UNITS.items()):
-        name = f"trim_dac_leg{bit}_units"
-        parameters[name] = nominal[name] * (1 + spread.unit_sigma / math.sqrt(units_drawn) * normal[2 + index])
     parameters["master_mirror_ratio"] = nominal["master_mirror_ratio"] * (1 + spread.ratio_sigma * normal[-1])
+
+    # a leg of n units spreads by sqrt(n) unit sigmas
+    names = ["trim_dac_base_units"] + [f"trim_dac_leg{bit}_units" for bit in LEG_BITS]
+    for name, value in zip(names, normal[1:-1]):
+        size = nominal[name]
+        parameters[name] = size + spread.unit_sigma * math.sqrt(max(size, 0.0)) * value
     return parameters
 
 

@@ -252,7 +252,8 @@ def synthetic_samples(count, unit_sigma, reference_sigma, ratio_sigma):
         unit = 1 / 70 * (1 + reference_sigma * rng.standard_normal()) * base / 56
         sample = {"reference_unit_ua": unit,
                   "master_mirror_ratio": 1 + ratio_sigma * rng.standard_normal()}
-        for bit, units in model_trim.LEG_UNITS.items():
+        for bit in model_trim.LEG_BITS:
+            units = 1 << bit
             leg = units * (1 + unit_sigma / math.sqrt(units) * rng.standard_normal())
             sample[f"trim_dac_leg{bit}_units"] = leg * 56 / base
         samples.append(sample)
@@ -264,6 +265,19 @@ def test_spread_recovers_known_sigmas():
     assert spread.unit_sigma == pytest.approx(0.005, rel=0.06)
     assert spread.reference_sigma == pytest.approx(0.02, rel=0.06)
     assert spread.ratio_sigma == pytest.approx(0.01, rel=0.06)
+
+
+def test_leg_without_current_leaves_spread_finite():
+    samples = synthetic_samples(3000, 0.005, 0.02, 0.01)
+    for sample in samples:
+        sample["trim_dac_leg3_units"] += sample["trim_dac_leg2_units"]
+        sample["trim_dac_leg2_units"] = 0.0
+    spread = model_trim.spread_from(samples)
+    assert spread.unit_sigma == pytest.approx(0.005, rel=0.06)
+
+    parameters = model_trim.draw(4, ideal(trim_dac_leg3_units=12.0, trim_dac_leg2_units=0.0), spread)
+    assert parameters["trim_dac_leg2_units"] == 0.0
+    assert parameters["trim_dac_leg3_units"] == pytest.approx(12, rel=0.02)
 
 
 def test_equal_mismatch_runs_fail():
