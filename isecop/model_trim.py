@@ -47,7 +47,7 @@ class Spread:
 class Outcome:
     seed: int
     untrimmed_ua: float
-    code: object
+    code: int | None
     trimmed_ua: float
     passed: bool
     message: str
@@ -102,7 +102,6 @@ def block_deck(header, netlist, title, with_coefficients):
         "Xmir VDDA 0 IDAC VBNC VBPC BUS TEST VDDA 0 0 master_mirror",
         "",
         ".control",
-        f"option temp={TRIM_TEMP_C}",
     ]
 
     def point(name, code, vdda, temp):
@@ -294,7 +293,8 @@ def yield_pct(outcomes):
 
 
 def worst_error_pct(outcomes):
-    return max(outcome.trimmed_error_pct for outcome in outcomes)
+    errors = [outcome.trimmed_error_pct for outcome in outcomes if outcome.code is not None]
+    return max(errors) if errors else None
 
 
 def miss_lines(outcomes):
@@ -322,6 +322,11 @@ def bench():
     for path in (header, netlist):
         if not path.is_file():
             raise ModelError(f"missing file {path}")
+    # the block runs and the model sit at the trim point, so another corner point is refused
+    for name, value in (("SIGNOFF_TEMP", TRIM_TEMP_C), ("SIGNOFF_VDD", TRIM_VDDA_V)):
+        if name in os.environ and float(os.environ[name]) != value:
+            raise ModelError(f"{name} is {os.environ[name]}, but the trim runs at {value}")
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     ngspice.write_spiceinit(folder)
@@ -343,7 +348,9 @@ def bench():
     untrimmed = np.array([outcome.untrimmed_ua for outcome in outcomes])
     print(f"untrimmed_mean_error_pct = {(untrimmed.mean() / trim.TARGET_UA - 1) * 100:.4f}")
     print(f"untrimmed_sigma_pct = {untrimmed.std(ddof=1) / untrimmed.mean() * 100:.4f}")
-    print(f"worst_trimmed_error_pct = {worst_error_pct(outcomes):.4f}")
+    worst = worst_error_pct(outcomes)
+    if worst is not None:
+        print(f"worst_trimmed_error_pct = {worst:.4f}")
     for line in miss_lines(outcomes):
         print(line, file=sys.stderr)
     print(f"misses = {sum(not outcome.passed for outcome in outcomes)}")

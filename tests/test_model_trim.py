@@ -144,6 +144,7 @@ def test_refused_reading_is_a_miss():
     readings[14] = 0.1
     outcome = model_trim.trim_draw(9, readings)
     assert not outcome.passed and outcome.code is None
+    assert model_trim.worst_error_pct([outcome]) is None
     assert model_trim.yield_pct([outcome, model_trim.trim_draw(10, device(1.0))]) == 50.0
 
 
@@ -283,3 +284,25 @@ def test_leg_without_current_leaves_spread_finite():
 def test_equal_mismatch_runs_fail():
     with pytest.raises(model_trim.ModelError, match="mismatch did not act"):
         model_trim.spread_from(synthetic_samples(5, 0.0, 0.0, 0.0))
+
+
+# command bench
+
+def test_bench_without_signoff_files_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model_trim.main() == 2
+
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    assert model_trim.main() == 2
+
+
+def test_bench_refuses_other_than_trim_point(monkeypatch, tmp_path):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(tmp_path / f"{name}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    with pytest.raises(model_trim.ModelError, match="SIGNOFF_TEMP"):
+        model_trim.bench()
