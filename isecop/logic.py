@@ -8,11 +8,38 @@ from pathlib import Path
 TESTBENCH = Path("tb/sequencer_reset_tb.sv")
 TOP = "sequencer_reset_tb"
 RTL = Path("rtl/sequencer.sv")
+LOGIC_BENCH = Path("tb/logic_tb.sv")
+LOGIC_TOP = "logic_tb"
+MODEL = tuple(Path("model") / f"{name}.sv" for name in
+              ("isecop", "reference", "trim_dac", "master_mirror", "copier_bank", "memory_cell"))
+# The logic bench runs the model without copy errors, so that every current
+# it checks is the master itself or nothing.
+IDEAL_MODEL = {
+    "reference_unit_ua": 1 / 70,
+    "reference_temp_linear_per_k": 0,
+    "reference_temp_square_per_k2": 0,
+    "reference_supply_per_v": 0,
+    "trim_dac_base_units": 56,
+    "trim_dac_leg4_units": 16,
+    "trim_dac_leg3_units": 8,
+    "trim_dac_leg2_units": 4,
+    "trim_dac_leg1_units": 2,
+    "trim_dac_leg0_units": 1,
+    "master_mirror_ratio": 1,
+    "memory_cell_injection": 0,
+    "memory_cell_first_injection": 0,
+    "memory_cell_twin_kick": 0,
+    "memory_cell_conductance_per_v": 0,
+    "memory_cell_bus_v": 1.5,
+    "memory_cell_droop_ua_per_us": 0,
+    "memory_cell_glitch_fc": 0,
+}
 NETLIST = Path("build/sequencer/sequencer.v")
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 VIEWS = ("rtl", "netlist")
 TOOLS = ("iverilog", "vvp")
 RESULT = re.compile(r"unknown outputs: (\d+) in reset, (\d+) after release")
+BENCH_RESULT = re.compile(r"logic bench: (\d+) checks, (\d+) failures")
 TIME_OUT = 120
 LOG_TAIL = 40
 
@@ -72,6 +99,32 @@ def simulate(view, folder):
     return parse(output, view)
 
 
+def parse_bench(output):
+    found = [match for match in map(BENCH_RESULT.fullmatch, output.splitlines()) if match]
+    if len(found) != 1:
+        raise LogicError(f"the logic bench gave {len(found)} result lines, not one")
+    checks, failures = int(found[0][1]), int(found[0][2])
+    if checks == 0:
+        raise LogicError("the logic bench made no checks")
+    return failures
+
+
+def bench(folder):
+    files = [LOGIC_BENCH, RTL, *MODEL]
+    for path in files:
+        if not path.is_file():
+            raise LogicError(f"{path} is missing")
+    image = folder / "logic_bench.vvp"
+    run(["iverilog", "-g2012", "-s", LOGIC_TOP, "-o", str(image), *map(str, files)],
+        folder / "logic_bench_iverilog.log")
+    arguments = [f"+{name}={value!r}" for name, value in IDEAL_MODEL.items()]
+    output = run(["vvp", "-n", str(image), *arguments], folder / "logic_bench.log")
+    for line in output.splitlines():
+        if line.startswith("FAIL"):
+            print(line, file=sys.stderr)
+    return parse_bench(output)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -85,11 +138,14 @@ def main():
             print(f"{view}: {in_reset} unknown outputs in reset, {after_release} after release",
                   file=sys.stderr)
             total += in_reset + after_release
+
+        failures = bench(folder)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
     print(f"reset_unknowns = {total}")
+    print(f"failures = {failures}")
     return 0
 
 

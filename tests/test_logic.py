@@ -20,6 +20,7 @@ def refused(capsys):
     output = capsys.readouterr()
     assert status != 0
     assert "reset_unknowns" not in output.out
+    assert "failures" not in output.out
     return output.err
 
 
@@ -72,3 +73,46 @@ def test_fatal_testbench_fails(project, monkeypatch, capsys):
 def test_garbled_result_fails(project, monkeypatch, capsys):
     monkeypatch.setattr(logic, "TESTBENCH", CASES / "garbled_tb.sv")
     assert "gave 0 result lines" in refused(capsys)
+
+
+# logic bench around the model
+
+def test_bench_line_gives_failures():
+    output = "FAIL at 10 ns: output 2 driven by 2 cells\nlogic bench: 1001 checks, 37 failures\n"
+    assert logic.parse_bench(output) == 37
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "logic bench: 1001 checks\n",
+    "logic bench: 0 checks, 0 failures\n",
+    "logic bench: 10 checks, x failures\n",
+    "logic bench: 10 checks, 0 failures\n" * 2,
+])
+def test_bench_line_missing_or_garbled(output):
+    with pytest.raises(logic.LogicError):
+        logic.parse_bench(output)
+
+
+def test_model_bench_passes(project):
+    assert logic.bench(project) == 0
+
+
+def test_model_bench_counts_a_wrong_handover(project, monkeypatch):
+    # a cell that holds twice the master makes its output fail every check after its sample
+    wrong = dict(logic.IDEAL_MODEL, memory_cell_injection=1.0)
+    monkeypatch.setattr(logic, "IDEAL_MODEL", wrong)
+    assert logic.bench(project) > 0
+
+
+def test_missing_model_parameter_fails(project, monkeypatch):
+    partial = dict(logic.IDEAL_MODEL)
+    del partial["memory_cell_glitch_fc"]
+    monkeypatch.setattr(logic, "IDEAL_MODEL", partial)
+    with pytest.raises(logic.LogicError, match="vvp exited"):
+        logic.bench(project)
+
+
+def test_missing_model_file_fails(project, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "MODEL", (project / "isecop.sv",))
+    assert "isecop.sv is missing" in refused(capsys)
