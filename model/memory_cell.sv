@@ -1,0 +1,79 @@
+`timescale 1ns / 1ps
+
+module memory_cell (
+    input  logic sample,
+    input  logic drive,
+    input  real  bus_ua,
+    input  real  out_v,
+    output real  out_ua
+);
+
+  // the droop is a ramp, so the output is stepped at this interval while held
+  localparam realtime UPDATE = 100ns;
+  // each handover's charge is spread evenly over this window
+  localparam realtime GLITCH_WINDOW = 1us;
+
+  real injection;
+  real conductance_per_v;
+  real bus_v;
+  real droop_ua_per_us;
+  real glitch_fc;
+
+  initial begin
+    if (!$value$plusargs("memory_cell_injection=%f", injection))
+      $fatal(1, "memory_cell: +memory_cell_injection missing");
+    if (!$value$plusargs("memory_cell_conductance_per_v=%f", conductance_per_v))
+      $fatal(1, "memory_cell: +memory_cell_conductance_per_v missing");
+    if (!$value$plusargs("memory_cell_bus_v=%f", bus_v))
+      $fatal(1, "memory_cell: +memory_cell_bus_v missing");
+    if (!$value$plusargs("memory_cell_droop_ua_per_us=%f", droop_ua_per_us))
+      $fatal(1, "memory_cell: +memory_cell_droop_ua_per_us missing");
+    if (!$value$plusargs("memory_cell_glitch_fc=%f", glitch_fc))
+      $fatal(1, "memory_cell: +memory_cell_glitch_fc missing");
+  end
+
+  // a discharged cell holds no current until its first sample
+  real held_ua = 0.0;
+  realtime held_at = 0;
+  logic last_sample = 1'bx;
+  logic last_drive = 1'bx;
+  bit charged = 1'b0;
+  bit glitch_on = 1'b0;
+  bit tick = 1'b0;
+
+  // sample taken as the gate switch opens
+  // Only a 1 to 0 edge counts, since the edge out of reset from X is no sample.
+  always @(sample) begin
+    if (sample === 1'b0 && last_sample === 1'b1) begin
+      held_ua = bus_ua * (1.0 + injection);
+      held_at = $realtime;
+      charged = 1'b1;
+    end
+    last_sample = sample;
+  end
+
+  always @(drive) begin
+    if (drive === 1'b1 && last_drive === 1'b0) begin
+      glitch_on = 1'b1;
+      glitch_on <= #(GLITCH_WINDOW) 1'b0;
+    end
+    last_drive = drive;
+  end
+
+  always #(UPDATE) tick = ~tick;
+
+  // held current against the output voltage, the hold time and the handover
+  real hold_us;
+  real glitch_ua;
+  always @(sample, drive, out_v, charged, held_ua, glitch_on, tick) begin
+    hold_us = ($realtime - held_at) / 1us;
+    glitch_ua = glitch_on ? glitch_fc * 1e-9 / (GLITCH_WINDOW / 1s) : 0.0;
+    if ($isunknown({sample, drive}))
+      out_ua = 0.0 / 0.0;
+    else if (drive && !sample && charged)
+      out_ua = held_ua * (1.0 + conductance_per_v * (out_v - bus_v)) - droop_ua_per_us * hold_us + glitch_ua;
+    else
+      out_ua = 0.0;
+  end
+
+endmodule
