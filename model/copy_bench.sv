@@ -5,8 +5,10 @@ module copy_bench;
   localparam realtime PERIOD = 10us;
   localparam realtime RESET_RELEASE = 5us;
 
-  logic CLK = 1'b0;
-  logic RST_N = 1'b0;
+  // CLK rises first at one period, as in the macro bench
+  logic CLK = 1'b1;
+  // left unknown until time zero, so that asserting it is an edge for the rtl
+  logic RST_N;
   logic TEST_EN = 1'b0;
   logic [4:0] TRIM;
   real temp_c, vdda_v, load_v, stop_us;
@@ -39,10 +41,10 @@ module copy_bench;
     $finish;
   end
 
-  // first rising CLK edge at one period, as in the macro bench
   always #(PERIOD / 2) CLK = ~CLK;
 
   initial begin
+    RST_N = 1'b0;
     #(RESET_RELEASE) RST_N = 1'b1;
   end
 

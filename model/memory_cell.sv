@@ -68,7 +68,8 @@ module memory_cell (
   always @(sample, drive, out_v, charged, held_ua, glitch_on, tick) begin
     hold_us = ($realtime - held_at) / 1us;
     glitch_ua = glitch_on ? glitch_fc * 1e-9 / (GLITCH_WINDOW / 1s) : 0.0;
-    if ($isunknown({sample, drive}))
+    // Icarus reports every concatenation as unknown, so the bits are tested one by one
+    if ($isunknown(sample) || $isunknown(drive))
       out_ua = 0.0 / 0.0;
     else if (drive && !sample && charged)
       out_ua = held_ua * (1.0 + conductance_per_v * (out_v - bus_v)) - droop_ua_per_us * hold_us + glitch_ua;
