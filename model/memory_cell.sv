@@ -3,6 +3,7 @@
 module memory_cell (
     input  logic sample,
     input  logic drive,
+    input  logic twin_sample,
     input  real  bus_ua,
     input  real  out_v,
     output real  out_ua
@@ -14,6 +15,8 @@ module memory_cell (
   localparam realtime GLITCH_WINDOW = 1us;
 
   real injection;
+  real first_injection;
+  real twin_kick;
   real conductance_per_v;
   real bus_v;
   real droop_ua_per_us;
@@ -22,6 +25,10 @@ module memory_cell (
   initial begin
     if (!$value$plusargs("memory_cell_injection=%f", injection))
       $fatal(1, "memory_cell: +memory_cell_injection missing");
+    if (!$value$plusargs("memory_cell_first_injection=%f", first_injection))
+      $fatal(1, "memory_cell: +memory_cell_first_injection missing");
+    if (!$value$plusargs("memory_cell_twin_kick=%f", twin_kick))
+      $fatal(1, "memory_cell: +memory_cell_twin_kick missing");
     if (!$value$plusargs("memory_cell_conductance_per_v=%f", conductance_per_v))
       $fatal(1, "memory_cell: +memory_cell_conductance_per_v missing");
     if (!$value$plusargs("memory_cell_bus_v=%f", bus_v))
@@ -43,9 +50,10 @@ module memory_cell (
 
   // sample taken as the gate switch opens
   // Only a 1 to 0 edge counts, since the edge out of reset from X is no sample.
+  // A first sample charges C_H from 0 V and keeps its own error.
   always @(sample) begin
     if (sample === 1'b0 && last_sample === 1'b1) begin
-      held_ua = bus_ua * (1.0 + injection);
+      held_ua = bus_ua * (1.0 + (charged ? injection : first_injection));
       held_at = $realtime;
       charged = 1'b1;
     end
@@ -62,17 +70,20 @@ module memory_cell (
 
   always #(UPDATE) tick = ~tick;
 
-  // held current against the output voltage, the hold time and the handover
+  // held current against the output voltage, the twin's sample phases, the hold time and the handover
   real hold_us;
+  real kick;
   real glitch_ua;
-  always @(sample, drive, out_v, charged, held_ua, glitch_on, tick) begin
+  always @(sample, drive, twin_sample, out_v, charged, held_ua, glitch_on, tick) begin
     hold_us = ($realtime - held_at) / 1us;
+    kick = twin_sample ? twin_kick : 0.0;
     glitch_ua = glitch_on ? glitch_fc * 1e-9 / (GLITCH_WINDOW / 1s) : 0.0;
     // Icarus reports every concatenation as unknown, so the bits are tested one by one
-    if ($isunknown(sample) || $isunknown(drive))
+    if ($isunknown(sample) || $isunknown(drive) || $isunknown(twin_sample))
       out_ua = 0.0 / 0.0;
     else if (drive && !sample && charged)
-      out_ua = held_ua * (1.0 + conductance_per_v * (out_v - bus_v)) - droop_ua_per_us * hold_us + glitch_ua;
+      out_ua = held_ua * (1.0 + conductance_per_v * (out_v - bus_v)) * (1.0 + kick)
+               - droop_ua_per_us * hold_us + glitch_ua;
     else
       out_ua = 0.0;
   end
