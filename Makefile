@@ -111,7 +111,18 @@ runs-shifter: sequencer build/layout/copier_bank.gds
 	cd $(SHIFTER_COPY) && $(RUNS_SIM) shifter --corner tt --out $(CURDIR)/build/runs/shifter_patched
 	@$(call run_figures,shifter_patched,copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_closings)
 
-model datasheet:
+MODEL_SOURCES := model/reference.sv model/trim_dac.sv model/master_mirror.sv model/memory_cell.sv \
+	model/copier_bank.sv model/isecop.sv model/copy_bench.sv rtl/sequencer.sv
+
+# the model bench compiles its own copy in its run folder, so this image only shows that the model builds
+model: build/model/isecop.vvp build/layout/copier_bank.gds
+	signoff sim signoff/isecop.toml model --corner tt --samples 0
+
+build/model/isecop.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -s copy_bench -o $@ $(MODEL_SOURCES)
+
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 layout: env

@@ -264,6 +264,28 @@ falls with the delayed clear, two stages before a steering closes, and clear
 rises only while a cell or TEST asks for BUS, so with no request (in reset) the
 keeper keeps BUS.
 
+Twin sample in the model
+------------------------
+
+The first memory cell model held each copy with its injection, conductance
+ratio, droop and glitch alone, and its eight hold intervals all came out at
+the same error. The transistor copy run instead showed the A cells about
+0.1 % below the B cells, and every output falling 1 nA in the last slot of
+its hold. In that slot the twin samples, and the twin's phase lines kick the
+held gate by about 0.2 mV through the extracted bank's coupling (0.09 % of
+the copy). The cell's first sample, from a discharged C_H, also ends up
+differently from the later ones. The model now takes a twin kick, applied
+while the twin's SAMPLE bit is set, and a separate injection for the first
+sample, and the block bench measures both on pair 0 in the same order as
+the macro's schedule.
+
+Unknown concatenation in Icarus
+-------------------------------
+
+Icarus 13 returns true for ``$isunknown`` of any concatenation, so the
+memory cell's output stayed NaN after reset. The cell tests each steering bit
+on its own.
+
 Open points of the first cut
 ----------------------------
 

@@ -398,6 +398,8 @@ def cell_parameters(record, bench):
 # runs
 
 RECORD = "record.txt"
+# runs end a little after their last window, which the last time point may miss by rounding
+RUN_ON_S = 1e-6
 
 
 def control(stop_s, vectors, step_s="0.1u"):
@@ -423,14 +425,14 @@ def cell_deck(header, netlist, bench):
     lines = ["ISECOP memory cells A0 and B0 of the bank: injection, conductance, droop, twin kick, glitch",
              fixture(header, netlist, bench.schedule(), loads)]
     vectors = [("master", "xmir:bus#branch"), ("out0", "xbank:out0#branch"), ("bus", "v(BUS)")]
-    return "\n".join(lines + control(bench.stop_s(), vectors))
+    return "\n".join(lines + control(bench.stop_s() + RUN_ON_S, vectors))
 
 
 def copy_deck(header, netlist, load_v):
     lines = ["ISECOP copy run: master path and bank as transistors, phases from sources, two refresh rounds",
              fixture(header, netlist, sampling_schedule(), [load_v] * 4)]
     vectors = [("master", "xmir:bus#branch")] + [(f"out{k}", f"xbank:out{k}#branch") for k in range(4)]
-    return "\n".join(lines + control(STOP_S, vectors))
+    return "\n".join(lines + control(STOP_S + RUN_ON_S, vectors))
 
 
 def analysis_seconds(log):
@@ -485,6 +487,7 @@ def model_record(folder, parameters, temp_c, vdda_v, load_v, root=Path(".")):
         if not source.is_file():
             raise ModelError(f"missing model source {source}")
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     image = folder / "model.vvp"
     run_tool(["iverilog", "-g2012", "-s", MODEL_TOP, "-o", str(image), *map(str, sources)],
              folder / "iverilog.log")
