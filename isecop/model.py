@@ -21,7 +21,6 @@ TRIM_CODE = trim.NOMINAL_CODE
 DEFAULT_LOAD_V = 1.5
 
 CELLS = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
-LINES = ("pg", "pg_n", "pb", "pb_n", "po", "po_n")
 
 # phase line edges after a slot boundary, from the phase generator bench at tt
 # (26.4 ns BUS gap, 1.6 ns output overlap), one gate delay a step
@@ -164,9 +163,9 @@ def phase_edges(schedule):
     # each phase line as a list of (time, level 0 or 1), reset state first
     state = {}
     for cell in CELLS:
-        twin_b = cell.startswith("b")
+        b_cell = cell.startswith("b")
         state.update({f"pg_{cell}": 0, f"pg_n_{cell}": 1, f"pb_{cell}": 0, f"pb_n_{cell}": 1,
-                      f"po_{cell}": int(twin_b), f"po_n_{cell}": int(not twin_b)})
+                      f"po_{cell}": int(b_cell), f"po_n_{cell}": int(not b_cell)})
     state["park"] = 1
     edges = {line: [(0.0, level)] for line, level in state.items()}
 
@@ -428,6 +427,12 @@ def cell_deck(header, netlist, bench):
     return "\n".join(lines + control(bench.stop_s() + RUN_ON_S, vectors))
 
 
+# The copy run stands in for the macro bench, which takes about 400 s at tt.
+# Reference, trim DAC, master mirror and bank are transistors, the bank as the
+# run's netlist holds it (extracted in signoff/isecop.toml), over the macro's
+# schedule and loads. The phase generator and sequencer are left out, and
+# sources through 1 kOhm give the phase lines the generator's edge order, BUS
+# gap and output overlap as its bench measures them at tt, at every corner.
 def copy_deck(header, netlist, load_v):
     lines = ["ISECOP copy run: master path and bank as transistors, phases from sources, two refresh rounds",
              fixture(header, netlist, sampling_schedule(), [load_v] * 4)]

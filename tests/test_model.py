@@ -250,3 +250,26 @@ def test_model_without_a_parameter_fails(tmp_path):
     del parameters["memory_cell_glitch_fc"]
     with pytest.raises(model.ModelError, match="memory_cell_glitch_fc"):
         model.model_record(tmp_path, parameters, 27.0, 3.3, 1.5)
+
+
+# bench inputs
+
+def test_bench_without_its_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 1
+
+
+def test_hold_nodes_of_both_netlists():
+    schematic = ".subckt memory_cell VDDA VSS\n.ends\n"
+    assert model.hold_nodes(schematic)[:3] == ["xbank.xa0.g", "xbank.xa0.x", "xbank.xa0.d"]
+    extracted = " ".join(f"x{cell}_{node}" for cell in model.CELLS for node in "gxd")
+    assert model.hold_nodes(extracted)[-1] == "xbank.xb3_d"
+    with pytest.raises(model.ModelError, match="no nets"):
+        model.hold_nodes(extracted.replace("xb3_d", "xb3_q"))
+
+
+def test_log_without_analysis_time_fails():
+    assert model.analysis_seconds("Total analysis time (seconds) = 46.37\n") == pytest.approx(46.37)
+    with pytest.raises(model.ModelError, match="analysis time"):
+        model.analysis_seconds("Transient analysis time = 42\n")
