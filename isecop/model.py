@@ -10,9 +10,10 @@ import numpy as np
 
 from isecop import model_trim, ngspice, trim
 
-# refresh schedule of the macro bench: CLK rises at 10 us and every 10 us after
+# refresh schedule of the macro bench: CLK rises at 10 us and every 10 us after,
+# and the first slot starts at the third edge, after the reset synchroniser
 SLOT_S = 10e-6
-FIRST_SLOT_S = 10e-6
+FIRST_SLOT_S = 30e-6
 SLOTS = 16
 STOP_S = FIRST_SLOT_S + SLOTS * SLOT_S
 MASTER_LEAD_S = 20e-9

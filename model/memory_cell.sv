@@ -13,6 +13,8 @@ module memory_cell (
   localparam realtime UPDATE = 100ns;
   // each handover's charge is spread evenly over this window
   localparam realtime GLITCH_WINDOW = 1us;
+  // BUS gap of the phase generator at tt
+  localparam realtime BUS_GAP = 26ns;
 
   real injection;
   real first_injection;
@@ -48,12 +50,18 @@ module memory_cell (
   bit glitch_on = 1'b0;
   bit tick = 1'b0;
 
+  // The gate switch opens a BUS gap before any BUS steering moves, so a sample
+  // holds the BUS current from before its slot's edge, also when TEST takes the
+  // master at that edge.
+  real bus_before_ua;
+  always @(bus_ua) bus_before_ua <= #(BUS_GAP) bus_ua;
+
   // sample taken as the gate switch opens
   // Only a 1 to 0 edge counts, since the edge out of reset from X is no sample.
   // A first sample charges C_H from 0 V and keeps its own error.
   always @(sample) begin
     if (sample === 1'b0 && last_sample === 1'b1) begin
-      held_ua = bus_ua * (1.0 + (charged ? injection : first_injection));
+      held_ua = bus_before_ua * (1.0 + (charged ? injection : first_injection));
       held_at = $realtime;
       charged = 1'b1;
     end

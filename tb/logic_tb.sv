@@ -21,6 +21,8 @@ module logic_tb;
     int checks = 0;
     int failures = 0;
     int next_cell = 0;
+    // the cell sampling in the slot now running, -1 for none
+    int sampling = -1;
     realtime last_rise = 0;
     int events = 0;
     // the cell that each output should carry, -1 for none, and the cells charged so far
@@ -98,26 +100,34 @@ module logic_tb;
         end
     endtask
 
+    // the cell that sampled in the slot just ended now holds its copy
+    task automatic slot_edge();
+        @(posedge CLK);
+        if (sampling >= 0) begin
+            holder[sampling % 4] = sampling;
+            charged[sampling] = 1'b1;
+            sampling = -1;
+        end
+        #SETTLE;
+    endtask
+
     task automatic normal_slots(int count);
         repeat (count) begin
-            @(posedge CLK);
-            #SETTLE;
+            slot_edge();
             verify(sample == 8'(1 << next_cell) && !test,
                    $sformatf("slot of cell %0d: SAMPLE %b", next_cell, sample));
             verify(test_ua == 0.0, "TEST pin carries current outside test mode");
             check_outputs($sformatf("slot of cell %0d", next_cell));
-            @(negedge CLK);
-            holder[next_cell % 4] = next_cell;
-            charged[next_cell] = 1'b1;
+            sampling = next_cell;
             next_cell = (next_cell + 1) % 8;
+            @(negedge CLK);
         end
     endtask
 
     task automatic test_slots(int count);
         real master;
         repeat (count) begin
-            @(posedge CLK);
-            #SETTLE;
+            slot_edge();
             master = dut.master_mirror.ratio * dut.idac_ua;
             verify(sample == 8'b0 && test, $sformatf("test slot before cell %0d", next_cell));
             verify(test_ua > master * (1 - TOLERANCE) && test_ua < master * (1 + TOLERANCE),
@@ -129,16 +139,18 @@ module logic_tb;
 
     task automatic release_slots();
         repeat (SYNC_SLOTS) begin
-            @(posedge CLK);
-            #SETTLE;
+            slot_edge();
             verify(sample == 8'b0 && drive == 4'b0 && !test, "phases left reset before the synchroniser let go");
             check_outputs("reset release");
         end
         @(negedge CLK);
     endtask
 
-    // DRIVE low in reset hands every output to its B cell, which may hold a copy
+    // Reset ends a running sample, and DRIVE low hands every output to its B
+    // cell, which may hold a copy.
     task automatic in_reset();
+        if (sampling >= 0) charged[sampling] = 1'b1;
+        sampling = -1;
         next_cell = 0;
         for (int k = 0; k < 4; k++) holder[k] = charged[k + 4] ? k + 4 : -1;
     endtask
