@@ -14,7 +14,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet curves layout clean
 
 all: sequencer
 
@@ -111,8 +111,17 @@ runs-shifter: sequencer build/layout/copier_bank.gds
 	cd $(SHIFTER_COPY) && $(RUNS_SIM) shifter --corner tt --out $(CURDIR)/build/runs/shifter_patched
 	@$(call run_figures,shifter_patched,copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_closings)
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# figures of the last signoff run of each configuration, the recorded runs and
+# doc/curves.json; nothing is simulated here but the sequencer's latencies
+datasheet: env
+	$(PYTHON) -m isecop.datasheet
+
+# the datasheet's curves at tt, about 8 minutes of CPU, most of it the macro
+curves: sequencer build/layout/copier_bank.gds
+	$(PYTHON) -m isecop.curves
 
 layout: env
 	$(PYTHON) layout/copier_bank.py

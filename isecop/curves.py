@@ -1,0 +1,249 @@
+import argparse
+import json
+import math
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CONFIG = "tb/curves.toml"
+CORNER = "tt"
+WORK = Path("build/curves")
+RECORD = Path("doc/curves.json")
+GENERATOR = "python3 -m isecop.curves (make curves)"
+
+# bench deck, vectors written by wrdata, figures taken from its log
+CURVES = {
+    "temp": ("tb/temp.sp", ["master"], ["drift_pct"]),
+    "line": ("tb/line.sp", ["master"], ["regulation_pct_per_v"]),
+    "dac": ("tb/dac.sp", ["master"], ["lsb_pct", "range_margin_pct"]),
+    "startup": ("tb/startup.sp", ["master", "supply"], ["settle_us"]),
+    "macro": ("tb/macro.sp",
+              ["master"] + [f"abs(xbank:out{k}#branch)" for k in range(4)],
+              ["copy_error_transient_pct", "supply_ua", "glitch_fc"]),
+}
+
+PNG = {
+    "temp": "doc/curve_temperature.png",
+    "line": "doc/curve_supply.png",
+    "dac": "doc/curve_trim_code.png",
+    "startup": "doc/curve_startup.png",
+    "macro": "doc/curve_refresh.png",
+}
+
+# a handover of the second round, at the rising CLK edge at 130 us
+HANDOVER_US = 130.0
+HANDOVER_SPAN_US = 1.5
+FIGURE_SIZE = (5.0, 3.0)
+DPI = 90
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
+
+
+class CurveError(RuntimeError):
+    pass
+
+
+def write_deck(name, source, vectors, folder):
+    text = Path(source).read_text()
+    lines = text.splitlines()
+    ends = [k for k, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise CurveError(f"{source}: expected one .endc, found {len(ends)}")
+    if not re.search(r"^\s*let\s+master\s*=", text, re.MULTILINE | re.IGNORECASE):
+        raise CurveError(f"{source}: no master vector to write")
+    added = ["* added by isecop.curves", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {name}.data {' '.join(vectors)}"]
+    lines[ends[0]:ends[0]] = added
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def read_data(path, count):
+    path = Path(path)
+    if not path.is_file():
+        raise CurveError(f"{path} is missing")
+    rows = path.read_text().split("\n")
+    body = [row.split() for row in rows[1:] if row.strip()]
+    if len(body) < 2:
+        raise CurveError(f"{path}: fewer than two points")
+    columns = count + 1
+    data = []
+    for number, row in enumerate(body, start=2):
+        if len(row) != columns:
+            raise CurveError(f"{path}:{number}: {len(row)} columns, expected {columns}")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise CurveError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CurveError(f"{path}:{number}: not finite")
+        data.append(values)
+    return [list(column) for column in zip(*data)]
+
+
+def read_figures(log, names):
+    found = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise CurveError(f"{log}: no {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise CurveError(f"{log}: {name} is not a number") from None
+    return figures
+
+
+def simulate(name):
+    source, vectors, names = CURVES[name]
+    write_deck(name, source, vectors, WORK / "decks")
+    out = WORK / name
+    command = ["signoff", "sim", CONFIG, f"{name}_curve", "--corner", CORNER,
+               "--samples", "0", "-j", "1", "--out", str(out)]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (WORK / f"{name}.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise CurveError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}")
+
+    found = sorted(out.glob(f"spec/{name}_curve/*/{name}.data"))
+    if len(found) != 1:
+        raise CurveError(f"{name}: {len(found)} data files under {out}, expected one")
+    columns = read_data(found[0], len(vectors))
+    figures = read_figures(found[0].parent / "run.log", names)
+    return {"columns": columns, "figures": figures, "cpu_s": round(cpu, 1),
+            "command": " ".join(command)}
+
+
+def new_axes():
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
+    axes.grid(True, linewidth=0.4)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata={"Software": GENERATOR})
+    plt.close(figure)
+
+
+def plot_sweep(columns, path, label, scale=1.0, steps=False):
+    figure, axes = new_axes()
+    x = [value * scale for value in columns[0]]
+    if steps:
+        axes.plot(x, columns[1], marker=".", markersize=4, linewidth=0.8)
+    else:
+        axes.plot(x, columns[1], linewidth=1.2)
+    axes.set_xlabel(label)
+    axes.set_ylabel("master (uA)")
+    save(figure, path)
+
+
+def plot_startup(columns, path, settle_us):
+    figure, axes = new_axes()
+    time_us = [t * 1e6 for t in columns[0]]
+    axes.plot(time_us, columns[1], linewidth=1.2, label="master (uA)")
+    axes.axvline(settle_us, color="tab:red", linewidth=0.8, linestyle=":")
+    # the uic start puts a large negative spike on the first points
+    axes.set_ylim(-0.1, 1.5 * max(columns[1][-1], 0.1))
+    axes.set_xlabel("time from ramp start (us)")
+    axes.set_ylabel("master (uA)")
+    supply = axes.twinx()
+    supply.plot(time_us, columns[2], color="tab:gray", linewidth=0.8)
+    supply.set_ylabel("VDDA (V)", color="tab:gray")
+    save(figure, path)
+
+
+def plot_refresh(columns, path):
+    time_us = [t * 1e6 for t in columns[0]]
+    master = [abs(value) * 1e6 for value in columns[1]]
+    outputs = [[value * 1e6 for value in column] for column in columns[2:]]
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(5.0, 4.6), dpi=DPI)
+    for k, output in enumerate(outputs):
+        whole.plot(time_us, output, linewidth=0.8, label=f"OUT{k}")
+    whole.plot(time_us, master, color="black", linewidth=0.6, linestyle="--", label="master")
+    whole.set_ylim(0.9, 1.1)
+    whole.set_xlabel("time (us)")
+    whole.set_ylabel("current (uA)")
+    whole.legend(fontsize=7, ncol=5, loc="lower right")
+    whole.grid(True, linewidth=0.4)
+
+    window = [k for k, t in enumerate(time_us) if abs(t - HANDOVER_US) <= HANDOVER_SPAN_US]
+    if len(window) < 2:
+        raise CurveError(f"no points within {HANDOVER_SPAN_US} us of {HANDOVER_US} us")
+    for k, output in enumerate(outputs):
+        zoom.plot([time_us[j] for j in window], [output[j] * 1e3 for j in window],
+                  linewidth=0.8, label=f"OUT{k}")
+    zoom.set_xlabel("time (us), around the CLK edge at 130 us")
+    zoom.set_ylabel("current (nA)")
+    zoom.grid(True, linewidth=0.4)
+    save(figure, path)
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                            text=True)
+    if result.returncode != 0:
+        raise CurveError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def store(name, entry):
+    record = json.loads(RECORD.read_text()) if RECORD.is_file() else {}
+    record.update({"generator": GENERATOR, "config": CONFIG, "corner": CORNER})
+    record.setdefault("runs", {})[name] = entry
+    RECORD.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isecop.curves")
+    parser.add_argument("names", nargs="*", default=list(CURVES))
+    arguments = parser.parse_args(argv)
+    unknown = [name for name in arguments.names if name not in CURVES]
+    if unknown:
+        parser.error(f"unknown curve {', '.join(unknown)}")
+
+    commit = git("rev-parse", "--short=7", "HEAD")
+    changed = bool(git("status", "--porcelain", "--", "spice", "tb", "rtl", "layout"))
+
+    try:
+        for name in arguments.names:
+            result = simulate(name)
+            columns = result["columns"]
+            if name == "temp":
+                plot_sweep(columns, PNG[name], "temperature (C)")
+            elif name == "line":
+                plot_sweep(columns, PNG[name], "VDDA (V)")
+            elif name == "dac":
+                plot_sweep(columns, PNG[name], "trim code", steps=True)
+            elif name == "startup":
+                plot_startup(columns, PNG[name], result["figures"]["settle_us"])
+            else:
+                plot_refresh(columns, PNG[name])
+            store(name, {"png": PNG[name], "deck": CURVES[name][0], "commit": commit,
+                         "uncommitted_changes": changed, "command": result["command"],
+                         "cpu_s": result["cpu_s"], "figures": result["figures"]})
+            print(f"{name}: {PNG[name]}, {result['cpu_s']} s of CPU, {result['figures']}")
+    except CurveError as error:
+        print(f"curves: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,860 @@
+import argparse
+import csv
+import hashlib
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GENERATOR = "python3 -m isecop.datasheet"
+OUTPUT = Path("doc/datasheet.rst")
+CONFIGS = ("isecop", "copier_bank", "crossed")
+CORNERS = ("tt", "ss", "ff")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_COLUMNS = 8
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+LATENCY_BENCH = Path("tb/sequencer_latency_tb.sv")
+LATENCY_TOP = "sequencer_latency_tb"
+LATENCY_FIGURES = ("first_sample_edge", "outputs_valid_edge", "all_sampled_edge",
+                   "test_start_edge", "test_end_edge", "resume_edge")
+CLOCK_PERIOD_US = 10.0
+TIME_OUT = 120
+
+# the process specification rates the hv devices at 3.3 V
+RATED_VOLTAGE_V = 3.3
+
+ROW_LABELS = {
+    "function_corners": "Copy error, loads at 1.5 V",
+    "copy_accuracy": "Copy error, loads at 1.0 and 2.0 V, 4 seeds",
+    "drawn_copy_accuracy": "Copy error, loads at 1.0 and 2.0 V",
+    "supply_current": "VDDA current less the outputs",
+    "handover_glitch": "Handover glitch charge",
+    "trimmed_master": "Master after trim, error, 10 seeds",
+    "untrimmed_spread": "Master before trim, error, 10 seeds",
+    "trim_lsb": "Largest trim step",
+    "trim_range": "Trim reach past 1.00 uA",
+    "temperature_drift": "Master drift, -40 to 85 C",
+    "line_regulation": "Line regulation, 2.7 to 3.6 V",
+    "startup": "Start-up, 100 us ramp, VDDA 2.7 and 3.6 V",
+    "hold_loop_margin": "Regulator loop phase margin",
+    "sample_loop_margin": "Sampling loop phase margin",
+    "model_agreement": "Model against transistors",
+    "model_trim_yield": "Trim yield on the model, 200 draws",
+    "sequencer_schedule": "Sequencer schedule faults",
+    "bus_gap": "BUS break-before-make gap",
+    "output_overlap": "Output make-before-break overlap",
+    "bus_park": "BUS keeper faults",
+    "phase_order": "Phase order faults",
+    "logic_bench": "Self-checking logic bench failures",
+    "logic_reset": "Outputs unknown after reset",
+    "flow_routing": "Routing violations",
+    "flow_slack_slow": "Worst slack, 1.08 V and 125 C",
+    "flow_slack_fast": "Worst slack, 1.32 V and -40 C",
+}
+
+# function_typical is the tt column of function_corners
+SKIPPED_ROWS = {"function_typical"}
+TIMING_BENCHES = {"sequencer", "phase_generator"}
+LOGIC_BENCHES = {"logic", "flow"}
+MODEL_BENCHES = {"model", "model_trim"}
+COMMAND_SOURCES = {"logic": "RTL and gate netlist in Icarus", "flow": "OpenROAD flow reports"}
+
+PORT_FUNCTIONS = {
+    "VDDA": ("supply", "2.7 to 3.6 V", "analog supply"),
+    "VDDL": ("supply", "1.2 V", "sequencer supply"),
+    "VSS": ("ground", "", "common ground"),
+    "CLK": ("input", "VDDL", "100 kHz refresh clock, one slot a period"),
+    "RST_N": ("input", "VDDL", "active-low reset of the sequencer"),
+    "TEST_EN": ("input", "VDDL", "test request, taken at a slot boundary"),
+    "TRIM": ("input", "VDDA", "static trim code, TRIM4 the MSB, 0 gives the least current"),
+    "TEST": ("output", "analog", "master current in test mode, held at 1.0 V by the tester"),
+    "OUT": ("output", "analog", "1 uA sinking outputs, compliance 1.0 to 2.0 V"),
+}
+
+SEQUENCER_FUNCTIONS = {
+    "CLK": "refresh clock",
+    "RST_N": "asynchronous reset, active low",
+    "TEST_EN": "test request",
+    "SAMPLE": "cell s samples the master while SAMPLE[s] is high (A0 to A3, then B0 to B3)",
+    "DRIVE": "OUT_k is driven by A_k while DRIVE[k] is high, otherwise by B_k",
+    "TEST": "test mode, BUS steered to the TEST pin",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+    @property
+    def corner(self):
+        return self.where.split()[0]
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    about: str
+    bench: str
+    unit: str = ""
+
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    rows: list = field(default_factory=list)
+    benches: dict = field(default_factory=dict)
+    corners: dict = field(default_factory=dict)
+    layouts: set = field(default_factory=set)
+
+
+@dataclass
+class Run:
+    config: Config
+    values: list
+    table: dict
+    report: dict
+    folder: Path
+
+
+# reading
+
+def need(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path
+
+
+def load_toml(path):
+    try:
+        return tomllib.loads(need(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def load_config(path, root="."):
+    path = Path(path)
+    data = load_toml(Path(root) / path)
+    parts = [data]
+    if "include" in data:
+        parts.insert(0, load_toml(Path(root) / data["include"]))
+    config = Config(path.stem, path)
+    for part in parts:
+        for corner in part.get("corner", []):
+            config.corners[corner["name"]] = corner
+        for bench in part.get("bench", []):
+            config.benches[bench["name"]] = bench
+        for cell in part.get("cell", []):
+            if "layout" in cell:
+                config.layouts.add(cell["name"])
+        for spec in part.get("spec", []):
+            bench = spec["figure"].split(".")[0]
+            config.rows.append(Row(spec["name"], spec["figure"], spec.get("about", spec["name"]),
+                                   bench, spec.get("unit", "")))
+    return config
+
+
+def read_values(path):
+    with open(need(path), newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields, expected 5")
+        row, where, text, unit, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
+        if not math.isfinite(value) or not where:
+            raise DatasheetError(f"{path}:{number}: unusable line {','.join(line)}")
+        values.append(Value(row, where, value, unit, netlist))
+    return values
+
+
+def read_table(path):
+    table = {}
+    lines = need(path).read_text().splitlines()
+    for number, line in enumerate(lines, start=1):
+        if not line.startswith("|") or line.startswith("|---"):
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != TABLE_COLUMNS:
+            raise DatasheetError(f"{path}:{number}: {len(cells)} columns, expected {TABLE_COLUMNS}")
+        if cells[0] == "Row":
+            continue
+        table[cells[0]] = {"limit": cells[1], "status": cells[7]}
+    if not table:
+        raise DatasheetError(f"{path}: no rows")
+    return table
+
+
+def read_report(path):
+    try:
+        report = json.loads(need(path).read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    for key in ("verdict", "inputs"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+    return report
+
+
+def read_figures(path, names):
+    found = {}
+    for line in need(path).read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise DatasheetError(f"{path}: no figure {name}")
+        try:
+            figures[name] = float(found[name])
+        except ValueError:
+            raise DatasheetError(f"{path}: {name} = {found[name]} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise DatasheetError(f"{path}: {name} is not finite")
+    return figures
+
+
+def load_run(name, build, root="."):
+    folder = Path(build) / "signoff" / name
+    config = load_config(Path("signoff") / f"{name}.toml", root)
+    return Run(config, read_values(folder / "spec" / "values.csv"),
+               read_table(folder / "spec" / "table.md"),
+               read_report(folder / "report.json"), folder)
+
+
+def pending_keys(path):
+    keys = set()
+    for line in need(path).read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0])
+    return keys
+
+
+# the commit whose files equal the inputs that report.json hashed
+
+def git(root, *arguments, binary=False):
+    result = subprocess.run(["git", "-C", str(root), *arguments], stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE)
+    if result.returncode != 0:
+        return None
+    return result.stdout if binary else result.stdout.decode().strip()
+
+
+def run_commit(report, root=".", depth=200):
+    tracked = {path: digest for path, digest in report["inputs"].items()
+               if not path.startswith("build/")}
+    if not tracked:
+        raise DatasheetError("report.json lists no committed input")
+    commits = (git(root, "rev-list", f"--max-count={depth}", "HEAD") or "").split()
+    digests = {}
+    for commit in commits:
+        for path, digest in tracked.items():
+            blob = git(root, "rev-parse", f"{commit}:{path}")
+            if blob is None:
+                break
+            if blob not in digests:
+                digests[blob] = hashlib.sha256(git(root, "cat-file", "blob", blob, binary=True)).hexdigest()
+            if digests[blob] != digest:
+                break
+        else:
+            return commit[:7]
+    raise DatasheetError("the inputs in report.json match no commit of the last "
+                         f"{len(commits)}, so the run's commit is unknown")
+
+
+# figures
+
+def number(value, digits=3):
+    if value == 0:
+        return "0"
+    if float(value).is_integer() or abs(value) >= 10 ** digits:
+        return str(round(value))
+    text = f"{value:#.{digits}g}"
+    if "e" in text:
+        return text
+    return text.rstrip(".")
+
+
+def span(values):
+    low = min(value.value for value in values)
+    high = max(value.value for value in values)
+    if number(low) == number(high):
+        return number(low)
+    return f"{number(low)} to {number(high)}"
+
+
+def row_source(row, values, config, root="."):
+    if row.bench in MODEL_BENCHES:
+        return "model"
+    labels = {value.netlist for value in values}
+    if len(labels) != 1:
+        raise DatasheetError(f"{row.name}: netlists {sorted(labels)} in one row")
+    label = labels.pop()
+    if label == "configured":
+        if row.bench not in COMMAND_SOURCES:
+            raise DatasheetError(f"{row.name}: no source known for the {row.bench} command")
+        return COMMAND_SOURCES[row.bench]
+    if label == "schematic" and "copier_bank" in config.layouts and holds_bank(row, config, root):
+        return "schematic, bank extracted"
+    return label
+
+
+def holds_bank(row, config, root="."):
+    bench = config.benches.get(row.bench)
+    if bench is None:
+        raise DatasheetError(f"{row.name}: bench {row.bench} is not in {config.path}")
+    if "deck" in bench:
+        text = need(Path(root) / bench["deck"]).read_text()
+        return re.search(r"^X\S*\s.*\scopier_bank\s*$", text, re.MULTILINE | re.IGNORECASE) is not None
+    return "copier_bank" in bench.get("cell", [])
+
+
+def characteristic_rows(run, rows, corners, pending, root="."):
+    lines = []
+    for row in rows:
+        values = [value for value in run.values if value.row == row.name]
+        if row.about not in run.table:
+            raise DatasheetError(f"{row.name}: not in {run.folder}/spec/table.md")
+        limit = run.table[row.about]["limit"]
+        label = ROW_LABELS.get(row.name, row.about)
+        if not values:
+            key = f"{run.config.name}:spec:{row.name}"
+            if key not in pending:
+                raise DatasheetError(f"{row.name}: no figure in {run.folder}/spec/values.csv "
+                                     f"and no {key} in signoff/pending")
+            cells = ["not yet available"] * len(corners)
+            source = "model" if row.bench in MODEL_BENCHES else ""
+        else:
+            cells = []
+            for corner in corners:
+                chosen = [value for value in values if value.corner == corner]
+                cells.append(span(chosen) if chosen else "")
+            source = row_source(row, values, run.config, root)
+        lines.append([label, limit, *cells, row.unit, source])
+    return lines
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for cells in [header, *rows]:
+        for index, cell in enumerate(cells):
+            lines.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
+    return lines + [""]
+
+
+def corner_text(corner):
+    parts = [f"{corner['process']}", f"{number(corner['temp'])} C", f"VDDA {number(corner['vdd'])} V"]
+    if "res" in corner:
+        parts.append(f"res and cap {corner['res']}")
+    return ", ".join(parts)
+
+
+# sequencer timing from the RTL
+
+def latencies(rtl, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "latency.vvp"
+    for path in (LATENCY_BENCH, rtl):
+        need(path)
+    commands = [["iverilog", "-g2012", "-s", LATENCY_TOP, "-o", str(image), str(LATENCY_BENCH), str(rtl)],
+                ["vvp", "-n", str(image)]]
+    output = ""
+    for command in commands:
+        try:
+            result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                    text=True, timeout=TIME_OUT)
+        except FileNotFoundError:
+            raise DatasheetError(f"{command[0]} is not installed") from None
+        except subprocess.TimeoutExpired:
+            raise DatasheetError(f"{command[0]} timed out after {TIME_OUT} s") from None
+        if result.returncode != 0:
+            raise DatasheetError(f"{command[0]} exited with {result.returncode}:\n{result.stdout[-2000:]}")
+        output = result.stdout
+    log = folder / "latency.log"
+    log.write_text(output)
+    figures = read_figures(log, LATENCY_FIGURES)
+    for name, value in figures.items():
+        if value < 1 or not value.is_integer():
+            raise DatasheetError(f"{name} = {number(value)}: the latency bench saw no such edge")
+    return {name: int(value) for name, value in figures.items()}
+
+
+def ports_of_subcircuit(path, name):
+    text = need(path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{path}: no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
+
+
+def grouped(ports):
+    groups = []
+    for port in ports:
+        match = re.fullmatch(r"([A-Z_]*[A-Z])(\d+)", port)
+        stem, bit = (match.group(1), int(match.group(2))) if match else (port, None)
+        if groups and groups[-1][0] == stem and bit is not None and groups[-1][1]:
+            groups[-1][1].append(bit)
+        else:
+            groups.append([stem, [bit] if bit is not None else []])
+    names = []
+    for stem, bits in groups:
+        names.append((stem, f"{stem}[{max(bits)}:{min(bits)}]" if bits else stem))
+    return names
+
+
+def rtl_ports(path):
+    text = need(path).read_text()
+    ports = re.findall(r"^\s*(input|output)\s+logic\s*(\[[^\]]+\])?\s*(\w+)", text, re.MULTILINE)
+    if not ports:
+        raise DatasheetError(f"{path}: no ports")
+    return [(direction, name + (width or "").replace(" ", "")) for direction, width, name in ports]
+
+
+# recorded runs
+
+def recorded_run(build, name, bench, names):
+    logs = sorted((Path(build) / "runs" / name / "spec" / bench).glob("*/run.log"))
+    if len(logs) != 1:
+        raise DatasheetError(f"build/runs/{name}: {len(logs)} run logs, expected one (make runs)")
+    return read_figures(logs[0], names)
+
+
+def recorded_section(runs_text, title):
+    match = re.search(rf"^{re.escape(title)}\n~+\n(.*?)(?=^\S[^\n]*\n[~-]+\n|\Z)", runs_text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"the recorded runs have no section {title!r}")
+    return match.group(1)
+
+
+def check_recorded(section, title, name, shown):
+    if name not in section:
+        raise DatasheetError(f"the recorded runs' section {title!r} does not name the run {name}")
+    for text in shown:
+        if text not in section:
+            raise DatasheetError(f"the recorded runs' section {title!r} does not give {text} "
+                                 f"as build/runs/{name} does, so one of them is stale")
+
+
+def recorded_commit(section):
+    found = set(re.findall(r"\bcommit ([0-9a-f]{7,40})\b", section))
+    return found.pop() if len(found) == 1 else None
+
+
+# writing
+
+def render(data):
+    out = []
+
+    def add(*lines):
+        out.extend(lines)
+
+    def heading(text, mark):
+        add(text, mark * len(text), "")
+
+    heading("ISECOP datasheet", "=")
+    add(f".. generated by {GENERATOR} (make datasheet) from the last signoff run of each",
+        "   configuration, the recorded runs and the curves; edit the generator, not this file", "")
+    add("ISECOP is a trimmed bias-current hard macro for IHP SG13G2. One constant-gm reference is",
+        "trimmed once at production test by a 5-bit current DAC and copied into four 1 uA sinking",
+        "outputs by eight second-generation current memory cells. The cells are paired, so every",
+        "output is driven by one charged cell while its twin is refreshed from the master. An",
+        "output is a copy of the master itself, and its error is set by charge injection, output",
+        "conductance, droop, handover and sampled noise rather than by device matching.", "")
+    add(f"This datasheet is generated by ``{GENERATOR}`` (``make datasheet``). Every figure in it",
+        "was read from a signoff run, a recorded run or a curve run, named where it is used.", "")
+
+    heading("Block diagram", "-")
+    add("::", "")
+    for line in BLOCK_DIAGRAM.strip("\n").splitlines():
+        add(f"   {line}".rstrip())
+    add("")
+    add("The reference, trim DAC, master mirror, copier bank and phase generator are transistor",
+        "circuits on the kit's sg13_hv devices, rppd resistors and cap_cmim capacitors. The",
+        "sequencer is synthesised to sg13g2_stdcell at 1.2 V. The copier bank is drawn.", "")
+
+    heading("Ports", "-")
+    rows = []
+    for stem, name in data["ports"]:
+        if stem not in PORT_FUNCTIONS:
+            raise DatasheetError(f"port {name} of spice/isecop.spice has no description")
+        rows.append([name, *PORT_FUNCTIONS[stem]])
+    add(*list_table(["Port", "Direction", "Domain", "Function"], rows, [14, 12, 16, 58]))
+    add("The sequencer inside the macro has these ports.", "")
+    rows = []
+    for direction, name in data["rtl_ports"]:
+        stem = name.split("[")[0]
+        if stem not in SEQUENCER_FUNCTIONS:
+            raise DatasheetError(f"port {name} of rtl/sequencer.sv has no description")
+        rows.append([name, direction, SEQUENCER_FUNCTIONS[stem]])
+    add(*list_table(["Port", "Direction", "Function"], rows, [16, 12, 72]))
+
+    timing = data["latency"]
+    period = CLOCK_PERIOD_US
+    heading("Operation", "-")
+    add("Refresh runs in slots of one CLK period. In slot s cell s samples the master on BUS (A0 to",
+        "A3, then B0 to B3), and each output is driven by the cell of its pair that is not",
+        "sampling. A_k drives OUT_k in the four slots after its own sample and B_k in the other",
+        "four, so each cell holds its copy for 40 us at 100 kHz. BUS is handed over",
+        "break-before-make and each output make-before-break.", "")
+    add("The figures below come from the latency testbench (``tb/sequencer_latency_tb.sv``), which",
+        "runs ``rtl/sequencer.sv`` in Icarus, releases RST_N between two CLK edges and counts the",
+        "rising edges that follow. A time given as N edges lies between N - 1 and N CLK periods",
+        f"after the event, depending on where in the period it falls ({number(period)} us at",
+        "100 kHz).", "")
+    rows = [
+        ["first SAMPLE after RST_N rises", f"{timing['first_sample_edge']}",
+         f"at most {number(timing['first_sample_edge'] * period)} us"],
+        ["every output driven by a cell with a completed sample", f"{timing['outputs_valid_edge']}",
+         f"at most {number(timing['outputs_valid_edge'] * period)} us"],
+        ["all eight cells sampled once", f"{timing['all_sampled_edge']}",
+         f"at most {number(timing['all_sampled_edge'] * period)} us"],
+        ["test mode starts after TEST_EN rises", f"{timing['test_start_edge']}",
+         f"at most {number(timing['test_start_edge'] * period)} us"],
+        ["test mode ends after TEST_EN falls", f"{timing['test_end_edge']}",
+         f"at most {number(timing['test_end_edge'] * period)} us"],
+        ["first SAMPLE after TEST_EN falls", f"{timing['resume_edge']}",
+         f"at most {number(timing['resume_edge'] * period)} us"],
+    ]
+    add(*list_table(["Event", "Rising CLK edges", "Time at 100 kHz"], rows, [50, 20, 30]))
+
+    startup = data["startup"]
+    add("Start-up",
+        "~~~~~~~~", "")
+    add(f"The master settles within 2 % of its final value by {startup['worst']} us from the start",
+        f"of a 100 us VDDA ramp from 0 V ({startup['source']}, startup row, {startup['run']}).",
+        "RST_N should be held low until then, because a cell that samples a master still",
+        "settling holds that error for its whole interval. After RST_N rises the outputs are",
+        f"valid at the {ordinal(timing['outputs_valid_edge'])} rising CLK edge, within",
+        f"{number(timing['outputs_valid_edge'] * period)} us, so the outputs are valid at most",
+        f"{number(startup['worst_value'] + timing['outputs_valid_edge'] * period)} us after",
+        "the start of the ramp when RST_N is released at the settle time.", "")
+
+    heading("Electrical characteristics", "-")
+    isecop = data["runs"]["isecop"]
+    add("Each figure is the worst value of its row at the corner, or the range over mismatch",
+        "seeds, loads and supplies where a row has several runs. The corners are:", "")
+    for name in CORNERS:
+        add(f"- {name}: {corner_text(isecop.config.corners[name])}")
+    add("")
+    add(f"The figures come from ``signoff run`` on ``signoff/isecop.toml`` ({data['commits']['isecop']},",
+        f"verdict {isecop.report['verdict']}). The source column names the netlist that was",
+        "simulated. Where it reads \"schematic, bank extracted\" the copier bank was simulated",
+        "as its extraction and every other block from its schematic, although signoff labels",
+        "those rows schematic because not every block is drawn.", "")
+    header = ["Parameter", "Limit", *CORNERS, "Unit", "Source"]
+    add(*list_table(header, data["characteristics"], [28, 14, 11, 11, 11, 7, 18]))
+    bank = data["runs"]["copier_bank"]
+    add(f"The drawn bank's own configuration (``signoff/copier_bank.toml``, {data['commits']['copier_bank']},",
+        f"verdict {bank.report['verdict']}) runs the macro bench on the extracted bank without",
+        "mismatch.", "")
+    add(*list_table(header, data["bank"], [28, 14, 11, 11, 11, 7, 18]))
+
+    heading("Refresh timing and logic", "-")
+    add("The phase generator and the sequencer as kit transistors are held by rows of their own at",
+        "every corner, and the sequencer's implementation by the logic and flow rows, from the",
+        "same run.", "")
+    add(*list_table(header, data["timing"], [28, 14, 11, 11, 11, 7, 18]))
+    crossed = data["runs"]["crossed"]
+    add(f"The crossed corners (``signoff/crossed.toml``, {data['commits']['crossed']}, verdict",
+        f"{crossed.report['verdict']}) rerun the benches that once stopped there.", "")
+    add(*list_table(["Parameter", "Limit", "Range", "Corners", "Unit", "Source"], data["crossed"],
+                    [30, 16, 14, 24, 6, 10]))
+
+    noise = data["noise"]
+    heading("Sampled noise", "-")
+    add("ngspice devices are silent in a transient, so the sampled thermal noise that a cell",
+        "freezes on its hold capacitor is an estimate from ``.noise`` of a sampling cell with the",
+        "real master in place, taken three sigma. The macro bench adds it to the transient error",
+        "to give copy_error_pct. The figures are estimates, not simulated noise.", "")
+    rows = [["transient copy error", *[noise[c]["copy_error_transient_pct"] for c in CORNERS], "%"],
+            ["noise estimate, three sigma", *[noise[c]["copy_error_noise_estimate_pct"] for c in CORNERS], "%"],
+            ["of which the reference's rppd", *[noise[c]["noise_rppd_thermal_pct"] for c in CORNERS], "%"],
+            ["copy error, both", *[noise[c]["copy_error_pct"] for c in CORNERS], "%"]]
+    add(*list_table(["Figure, macro bench at 1.5 V", *CORNERS, "Unit"], rows, [40, 15, 15, 15, 15]))
+    add(f"From the macro runs of the signoff run above ({data['commits']['isecop']}).", "")
+
+    trim = data["trim"]
+    heading("Trim", "-")
+    add(f"The production procedure (``isecop/trim.py``, ``make trim``) runs at 27 C and 3.3 V. It",
+        f"reads TEST at code {trim['nominal']}, takes one DAC unit as that reading over",
+        f"{trim['units']}, sets the code to the nearest whole number of units that makes",
+        f"{number(trim['target'])} uA, less the {trim['base']} of the base leg, clamped to 0 to {trim['last']},",
+        "and reads again. The part passes on the second reading alone, within",
+        f"{number(trim['tolerance'] * 100)} % of {number(trim['target'])} uA. A missing, garbled or",
+        f"out-of-range reading (outside {number(trim['range'][0])} to {number(trim['range'][1])} uA)",
+        "is refused, and a second reading more than two steps from the prediction is",
+        "reported as a suspect TRIM bit order. CLK must run during test.", "")
+    add("Transistor figures of the procedure are in the table above (trimmed and untrimmed",
+        "master, step and reach).", "")
+    if trim["yield"] is None:
+        add("The yield on the model, the share of 200 seeded draws of the real-number model that",
+            "the procedure brings within 3 %, is not yet available. The signoff run above has no",
+            "figure for model_trim_yield, because the model and its bench are not built yet.", "")
+    else:
+        add(f"On the model, the procedure brings {trim['yield']} % of 200 seeded draws within 3 %",
+            f"(model_trim_yield, model, {data['commits']['isecop']}).", "")
+
+    test = data["test_mode"]
+    heading("Test mode", "-")
+    add(f"Test mode starts at the {ordinal(timing['test_start_edge'])} rising CLK edge after TEST_EN rises and",
+        f"ends at the {ordinal(timing['test_end_edge'])} after it falls. While it lasts no cell samples, the",
+        "cells keep driving their outputs, and BUS is steered to TEST. Refresh resumes with the",
+        "next cell in order.", "")
+    add(f"In the recorded run {test['name']} (extracted bank, tt, {test['commit']}) test mode",
+        f"started {test['test_start_edges']} edges after TEST_EN rose and ended",
+        f"{test['test_end_edges']} edges after it fell, as the RTL gives. The first test slot read",
+        f"{test['test_reading_error_pct']} % under the master, so the tester should read from the",
+        "second test slot on. With CLK stopped, TEST carries no current and the reading is",
+        "missing.", "")
+
+    droop = data["droop"]
+    heading("CLK stopped", "-")
+    add("A stopped CLK freezes refresh, and every output droops with its held cell. In the",
+        f"recorded run {droop['name']} (extracted bank, ff, 85 C, VDDA 3.6 V, {droop['commit']}) CLK",
+        f"stopped for {droop['gap_ms']} ms:", "")
+    rows = [["output droop rate", droop["droop_rate_pct_per_ms"], "%/ms"],
+            ["hold node droop", droop["hold_droop_mv_per_ms"], "mV/ms"],
+            ["longest CLK gap with every output within 1.5 % of its copy",
+             droop["gap_limit_us"] + (" (extrapolated)" if droop["extrapolated"] else ""), "us"]]
+    add(*list_table(["Figure", "Extracted", "Unit"], rows, [60, 25, 15]))
+    add("The droop equals the current of the simulator's 1 TOhm node shunts at the hold voltage,",
+        "and the devices' own leakage is below it, so the rate is an upper bound and the gap a",
+        "lower bound (Recorded runs, CLK stopped at ff).", "")
+
+    rating = data["rating"]
+    heading("Ratings at 3.6 V", "-")
+    add(f"The supply range reaches {rating['vdd']} V (corner {rating['corner']}). The phases swing from",
+        f"rail to rail, so hv devices see up to {rating['vdd']} V across gate and drain, which is",
+        f"{rating['excess']} V ({rating['excess_pct']} %) over the {number(RATED_VOLTAGE_V)} V rating",
+        "of the SG13G2 process specification. Every such device uses the rating's lengths",
+        "(nMOS 0.6 um, pMOS 0.5 um). The largest device voltages of a run have not been",
+        "extracted, so the excess is that of the supply.", "")
+    add("The master itself rises little over the supply range. From the line bench of the",
+        "signoff run above:", "")
+    rows = [[corner, rating["line"][corner]["master_2v7_ua"], rating["line"][corner]["master_3v6_ua"],
+             rating["line"][corner]["change_pct"]] for corner in CORNERS]
+    add(*list_table(["Corner", "Master at 2.7 V (uA)", "Master at 3.6 V (uA)", "Change (%)"], rows,
+                    [16, 28, 28, 28]))
+    add(f"The supply current is held at tt and 3.3 V only ({rating['supply']} uA against the",
+        "specification's 15 uA), so no figure gives it at 3.6 V.", "")
+
+    curves = data["curves"]
+    heading("Curves", "-")
+    add(f"The curves are made at tt by ``make curves`` (``python3 -m isecop.curves``) through",
+        f"``signoff sim {curves['config']}``, each from a deck written from the bench of the same",
+        "name with a wrdata line added. The refresh curve simulates the bank extracted.", "")
+    for name, caption in CURVE_CAPTIONS:
+        run = curves["runs"][name]
+        add(f".. figure:: {Path(run['png']).name}", "   :width: 70%", "")
+        add(f"   {caption} ({run['deck']}, {run['commit_text']}, {number(run['cpu_s'])} s of CPU)", "")
+
+    add(".. figure:: copier_bank_layout.png", "   :width: 90%", "")
+    add("   Drawn copier bank (``layout/plot.py``)", "")
+    return "\n".join(out).rstrip() + "\n"
+
+
+def ordinal(count):
+    return {1: "first", 2: "second", 3: "third", 4: "fourth", 5: "fifth", 6: "sixth",
+            7: "seventh", 8: "eighth", 9: "ninth", 10: "tenth"}.get(count, f"{count}th")
+
+
+BLOCK_DIAGRAM = """
+                VBP VBPC VBN VBNC                 TRIM[4:0] (VDDA levels)
+  reference ───────────────────────► trim_dac ◄───────────
+  beta multiplier, rppd, start-up        │ IDAC
+                                         ▼
+                                   master_mirror ──► TEST pin (test mode)
+                                         │ BUS (1.00 uA)
+                                         ▼
+  CLK RST_N TEST_EN                copier_bank  4 pairs of memory cells ──► OUT[3:0] (sinking)
+  ──► sequencer ── SAMPLE[7:0] ──►       ▲
+      (1.2 V cells) DRIVE[3:0]    phase_generator ── interlocked phases at VDDA levels
+                    TEST          13 level shifters
+"""
+
+CURVE_CAPTIONS = [
+    ("temp", "Master at code 14 against temperature, 3.3 V"),
+    ("line", "Master at code 14 against VDDA, 27 C"),
+    ("dac", "Master against trim code, 27 C and 3.3 V"),
+    ("startup", "Master on a 100 us VDDA ramp from 0 V"),
+    ("macro", "Outputs and master over two refresh rounds, and a handover"),
+]
+
+
+# gathering
+
+def gather(root=".", build="build", pending_path="signoff/pending", runs_path="doc/runs.rst",
+           curves_path="doc/curves.json", rtl="rtl/sequencer.sv"):
+    root = Path(root)
+    build = Path(build)
+    pending = pending_keys(root / pending_path)
+    data = {"runs": {}, "commits": {}}
+    for name in CONFIGS:
+        run = load_run(name, build, root)
+        data["runs"][name] = run
+        data["commits"][name] = f"inputs of commit {run_commit(run.report, root)}"
+
+    data["ports"] = grouped(ports_of_subcircuit(root / "spice/isecop.spice", "isecop"))
+    data["rtl_ports"] = rtl_ports(root / rtl)
+    data["latency"] = latencies(root / rtl, build / "datasheet")
+
+    isecop = data["runs"]["isecop"]
+    analog, timing = [], []
+    for row in isecop.config.rows:
+        if row.name in SKIPPED_ROWS:
+            continue
+        (timing if row.bench in TIMING_BENCHES | LOGIC_BENCHES else analog).append(row)
+    data["characteristics"] = characteristic_rows(isecop, analog, CORNERS, pending, root)
+    data["timing"] = characteristic_rows(isecop, timing, CORNERS, pending, root)
+    bank = data["runs"]["copier_bank"]
+    data["bank"] = characteristic_rows(bank, bank.config.rows, CORNERS, pending, root)
+    data["crossed"] = crossed_rows(data["runs"]["crossed"], root)
+
+    startups = [value for value in isecop.values if value.row == "startup"]
+    if not startups:
+        raise DatasheetError("no startup figure in the signoff run")
+    worst = max(startups, key=lambda value: value.value)
+    startup_row = next(row for row in isecop.config.rows if row.name == "startup")
+    data["startup"] = {"worst": number(worst.value), "worst_value": worst.value,
+                       "source": row_source(startup_row, startups, isecop.config, root),
+                       "run": f"{worst.where}, {data['commits']['isecop']}"}
+
+    data["noise"] = {}
+    for corner in CORNERS:
+        folder = isecop.folder / "spec" / "macro" / corner
+        figures = read_figures(folder / "run.log", ["copy_error_transient_pct"])
+        figures.update(read_figures(folder / "post.log",
+                                    ["copy_error_noise_estimate_pct", "noise_rppd_thermal_pct",
+                                     "copy_error_pct"]))
+        data["noise"][corner] = {name: number(value) for name, value in figures.items()}
+
+    from isecop import trim
+    yields = [value.value for value in isecop.values if value.row == "model_trim_yield"]
+    data["trim"] = {"nominal": trim.NOMINAL_CODE, "units": trim.BASE_UNITS + trim.NOMINAL_CODE,
+                    "base": trim.BASE_UNITS, "last": trim.LAST_CODE, "target": trim.TARGET_UA,
+                    "tolerance": trim.PASS_TOLERANCE, "range": trim.READING_RANGE_UA,
+                    "yield": number(min(yields)) if yields else None}
+
+    runs_text = need(root / runs_path).read_text()
+    title = "Test mode with CLK running"
+    section = recorded_section(runs_text, title)
+    figures = recorded_run(build, "test_running", "test_mode",
+                           ["test_start_edges", "test_end_edges", "test_reading_error_pct"])
+    check_recorded(section, title, "test_running", [number(figures["test_reading_error_pct"]) + " %"])
+    commit = re.search(r"test-mode runs[^.]*?commit ([0-9a-f]{7,40})", runs_text)
+    data["test_mode"] = {"name": "test_running", "commit": commit_text(commit and commit.group(1)),
+                         **{key: number(value) for key, value in figures.items()}}
+
+    title = "CLK stopped at ff"
+    section = recorded_section(runs_text, title)
+    figures = recorded_run(build, "clock_stop_ff", "clock_stop",
+                           ["gap_us", "droop_rate_pct_per_ms", "hold_droop_mv_per_ms", "gap_limit_us",
+                            "gap_limit_extrapolated"])
+    check_recorded(section, title, "clock_stop_ff", [number(figures["droop_rate_pct_per_ms"]) + " %/ms"])
+    data["droop"] = {"name": "clock_stop_ff", "commit": commit_text(recorded_commit(section)),
+                     "gap_ms": number(figures["gap_us"] / 1000),
+                     "droop_rate_pct_per_ms": number(figures["droop_rate_pct_per_ms"]),
+                     "hold_droop_mv_per_ms": number(figures["hold_droop_mv_per_ms"]),
+                     "gap_limit_us": number(figures["gap_limit_us"]),
+                     "extrapolated": figures["gap_limit_extrapolated"] != 0}
+
+    data["rating"] = rating(isecop)
+    data["curves"] = curves(root / curves_path, root)
+    return data
+
+
+def commit_text(commit):
+    return f"commit {commit}" if commit else "the record names no commit"
+
+
+def crossed_rows(run, root="."):
+    lines = []
+    for row in run.config.rows:
+        values = [value for value in run.values if value.row == row.name]
+        if not values:
+            raise DatasheetError(f"{row.name}: no figure in {run.folder}/spec/values.csv")
+        if row.about not in run.table:
+            raise DatasheetError(f"{row.name}: not in {run.folder}/spec/table.md")
+        corners = ", ".join(dict.fromkeys(value.corner for value in values))
+        lines.append([ROW_LABELS.get(row.name, row.about), run.table[row.about]["limit"], span(values),
+                      corners, row.unit, row_source(row, values, run.config, root)])
+    return lines
+
+
+def rating(run):
+    corner = max(run.config.corners.values(), key=lambda corner: corner["vdd"])
+    vdd = corner["vdd"]
+    excess = vdd - RATED_VOLTAGE_V
+    line = {}
+    for name in CORNERS:
+        log = run.folder / "spec" / "line" / name / "run.log"
+        figures = read_figures(log, ["master_2v7_ua", "master_3v6_ua"])
+        change = (figures["master_3v6_ua"] / figures["master_2v7_ua"] - 1) * 100
+        line[name] = {key: number(value) for key, value in figures.items()}
+        line[name]["change_pct"] = number(change, 2)
+    supply = [value.value for value in run.values if value.row == "supply_current"]
+    if not supply:
+        raise DatasheetError("no supply_current figure in the signoff run")
+    return {"vdd": number(vdd), "corner": corner["name"], "excess": number(excess, 2),
+            "excess_pct": number(excess / RATED_VOLTAGE_V * 100, 2), "line": line,
+            "supply": number(max(supply))}
+
+
+def curves(path, root="."):
+    try:
+        record = json.loads(need(path).read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    for name, _ in CURVE_CAPTIONS:
+        run = record.get("runs", {}).get(name)
+        if run is None:
+            raise DatasheetError(f"{path}: no {name} curve (make curves)")
+        need(Path(root) / run["png"])
+        run["commit_text"] = (f"commit {run['commit']}"
+                              + (" with uncommitted changes" if run["uncommitted_changes"] else ""))
+    return record
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("-o", "--output", default=str(OUTPUT))
+    arguments = parser.parse_args(argv)
+    try:
+        text = render(gather(build=arguments.build))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).write_text(text)
+    print(f"datasheet: wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

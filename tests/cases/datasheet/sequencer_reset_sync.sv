@@ -1,0 +1,61 @@
+// The sequencer with RST_N taken through two flops, so that the first SAMPLE
+// comes at the third rising CLK edge after release. A test input only.
+module sequencer (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       TEST_EN,
+    output logic [7:0] SAMPLE,
+    output logic [3:0] DRIVE,
+    output logic       TEST
+);
+
+    logic       reset_meta;
+    logic       reset_sync;
+    logic       test_meta;
+    logic       test_sync;
+    logic [2:0] pointer;
+
+    function automatic logic [3:0] drive_pattern(input logic [2:0] slot);
+        logic [2:0] age;
+        for (int k = 0; k < 4; k++) begin
+            age = slot - 3'(k);
+            drive_pattern[k] = (age >= 3'd1) && (age <= 3'd4);
+        end
+    endfunction
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
+            reset_meta <= 1'b0;
+            reset_sync <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_sync <= reset_meta;
+        end
+
+    always_ff @(posedge CLK or negedge reset_sync)
+        if (!reset_sync) begin
+            test_meta <= 1'b0;
+            test_sync <= 1'b0;
+        end else begin
+            test_meta <= TEST_EN;
+            test_sync <= test_meta;
+        end
+
+    always_ff @(posedge CLK or negedge reset_sync)
+        if (!reset_sync) begin
+            pointer <= '0;
+            SAMPLE  <= '0;
+            DRIVE   <= '0;
+            TEST    <= 1'b0;
+        end else begin
+            DRIVE <= drive_pattern(pointer);
+            TEST  <= test_sync;
+            if (test_sync) begin
+                SAMPLE <= '0;
+            end else begin
+                SAMPLE  <= 8'b1 << pointer;
+                pointer <= pointer + 3'd1;
+            end
+        end
+
+endmodule
