@@ -123,7 +123,9 @@ def test_run_commit_by_input_hash():
     head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=7", "HEAD"],
                           stdout=subprocess.PIPE, text=True, check=True).stdout.strip()
     report = {"inputs": {"README.md": hashlib.sha256(text).hexdigest(), "build/x.gds": "0"}}
-    assert datasheet.run_commit(report, ROOT) == head
+    first, newest = datasheet.run_commit(report, ROOT)
+    assert newest == head
+    assert datasheet.commit_span((first, newest)).startswith(f"inputs of commit {first}")
     report["inputs"]["README.md"] = "0" * 64
     with pytest.raises(DatasheetError, match="match no commit"):
         datasheet.run_commit(report, ROOT, depth=5)

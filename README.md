@@ -181,7 +181,9 @@ the layout.
 | `make layout` | draws the copier bank and runs DRC, LVS and extraction on it (`signoff run signoff/copier_bank.toml --only drc,lvs,pex -v`) |
 | `make doc/copier_bank_layout.png` | the picture of the drawn bank |
 | `make flow` | the sequencer through the stock OpenROAD flow in `build/flow` |
-| `make model`, `make datasheet` | not built yet (listed in `signoff/pending`) |
+| `make curves` | the datasheet's curves at tt in `doc/` (master against temperature, VDDA and trim code, start-up, a refresh round on the extracted bank), through `tb/curves.toml`, recorded in `doc/curves.json` |
+| `make datasheet` | `doc/datasheet.rst` from the last `signoff run` of each configuration, the recorded runs and `doc/curves.json`; it fails when a file or figure is missing |
+| `make model` | not built yet (listed in `signoff/pending`) |
 
 ## Layout
 
@@ -264,7 +266,7 @@ run it.
 | `rtl/` | sequencer and its Yosys script |
 | `flow/` | OpenROAD flow configuration, SDC and step scripts of the sequencer |
 | `layout/` | gdstk script of the copier bank and its picture |
-| `isecop/` | sizing tables, ngspice runner, trim procedure, standard-cell netlist writer, sampled-noise step, flow bench |
+| `isecop/` | sizing tables, ngspice runner, trim procedure, standard-cell netlist writer, sampled-noise step, flow bench, curves and datasheet generator |
 | `tests/` | pytest, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the specification's limits, `pending` |
-| `doc/` | design review, design notes, recorded runs, layout picture |
+| `doc/` | datasheet and its curves, design review, design notes, recorded runs, layout picture |
