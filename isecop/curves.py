@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -39,7 +40,8 @@ PNG = {
 
 # a handover of the second round, at the rising CLK edge at 130 us
 HANDOVER_US = 130.0
-HANDOVER_SPAN_US = 1.5
+HANDOVER_SPAN_US = 0.2
+BIN_S = 1e-6
 FIGURE_SIZE = (5.0, 3.0)
 DPI = 90
 
@@ -108,11 +110,10 @@ def read_figures(log, names):
 
 
 def simulate(name):
-    source, vectors, names = CURVES[name]
+    source, vectors, _ = CURVES[name]
     write_deck(name, source, vectors, WORK / "decks")
-    out = WORK / name
     command = ["signoff", "sim", CONFIG, f"{name}_curve", "--corner", CORNER,
-               "--samples", "0", "-j", "1", "--out", str(out)]
+               "--samples", "0", "-j", "1", "--out", str(WORK / name)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -120,14 +121,16 @@ def simulate(name):
     (WORK / f"{name}.log").write_text(result.stdout)
     if result.returncode != 0:
         raise CurveError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout[-2000:]}")
+    return " ".join(command), round(cpu, 1)
 
+
+def collect(name):
+    _, vectors, names = CURVES[name]
+    out = WORK / name
     found = sorted(out.glob(f"spec/{name}_curve/*/{name}.data"))
     if len(found) != 1:
         raise CurveError(f"{name}: {len(found)} data files under {out}, expected one")
-    columns = read_data(found[0], len(vectors))
-    figures = read_figures(found[0].parent / "run.log", names)
-    return {"columns": columns, "figures": figures, "cpu_s": round(cpu, 1),
-            "command": " ".join(command)}
+    return read_data(found[0], len(vectors)), read_figures(found[0].parent / "run.log", names)
 
 
 def new_axes():
@@ -169,28 +172,39 @@ def plot_startup(columns, path, settle_us):
     save(figure, path)
 
 
+def bin_means(time, values, width):
+    edges = numpy.arange(time[0], time[-1] + width, width)
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(time) * (values[1:] + values[:-1]) / 2)))
+    integral = numpy.interp(edges, time, cumulative)
+    return (edges[1:] + edges[:-1]) / 2, numpy.diff(integral) / width
+
+
 def plot_refresh(columns, path):
-    time_us = [t * 1e6 for t in columns[0]]
-    master = [abs(value) * 1e6 for value in columns[1]]
-    outputs = [[value * 1e6 for value in column] for column in columns[2:]]
+    time = numpy.array(columns[0])
+    currents = [numpy.abs(numpy.array(column)) * 1e6 for column in columns[1:]]
     figure, (whole, zoom) = plt.subplots(2, 1, figsize=(5.0, 4.6), dpi=DPI)
-    for k, output in enumerate(outputs):
-        whole.plot(time_us, output, linewidth=0.8, label=f"OUT{k}")
-    whole.plot(time_us, master, color="black", linewidth=0.6, linestyle="--", label="master")
-    whole.set_ylim(0.9, 1.1)
-    whole.set_xlabel("time (us)")
+
+    # 1 us means, because the raw edges of the 1 pF loads would hide the levels
+    for k, current in enumerate(currents[1:]):
+        centre, mean = bin_means(time, current, BIN_S)
+        whole.step(centre * 1e6, mean, where="mid", linewidth=0.8, label=f"OUT{k}")
+    centre, mean = bin_means(time, currents[0], BIN_S)
+    whole.step(centre * 1e6, mean, where="mid", color="black", linewidth=0.6, linestyle="--",
+               label="master")
+    whole.set_ylim(0.98, 1.005)
+    whole.set_xlabel("time (us), 1 us means")
     whole.set_ylabel("current (uA)")
     whole.legend(fontsize=7, ncol=5, loc="lower right")
     whole.grid(True, linewidth=0.4)
 
-    window = [k for k, t in enumerate(time_us) if abs(t - HANDOVER_US) <= HANDOVER_SPAN_US]
-    if len(window) < 2:
+    inside = numpy.abs(time * 1e6 - HANDOVER_US) <= HANDOVER_SPAN_US
+    if numpy.count_nonzero(inside) < 2:
         raise CurveError(f"no points within {HANDOVER_SPAN_US} us of {HANDOVER_US} us")
-    for k, output in enumerate(outputs):
-        zoom.plot([time_us[j] for j in window], [output[j] * 1e3 for j in window],
-                  linewidth=0.8, label=f"OUT{k}")
-    zoom.set_xlabel("time (us), around the CLK edge at 130 us")
-    zoom.set_ylabel("current (nA)")
+    for k, current in enumerate(currents[1:]):
+        zoom.plot((time[inside] * 1e6 - HANDOVER_US) * 1e3, current[inside], linewidth=0.8,
+                  label=f"OUT{k}")
+    zoom.set_xlabel(f"time from the CLK edge at {HANDOVER_US:g} us (ns)")
+    zoom.set_ylabel("current (uA)")
     zoom.grid(True, linewidth=0.4)
     save(figure, path)
 
@@ -213,18 +227,22 @@ def store(name, entry):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isecop.curves")
     parser.add_argument("names", nargs="*", default=list(CURVES))
+    parser.add_argument("--plot-only", action="store_true",
+                        help="redraw from the last run's data in build/curves, simulating nothing")
     arguments = parser.parse_args(argv)
     unknown = [name for name in arguments.names if name not in CURVES]
     if unknown:
         parser.error(f"unknown curve {', '.join(unknown)}")
 
     commit = git("rev-parse", "--short=7", "HEAD")
-    changed = bool(git("status", "--porcelain", "--", "spice", "tb", "rtl", "layout"))
+    changed = bool(git("status", "--porcelain", "--untracked-files=no", "--",
+                       "spice", "tb", "rtl", "layout", "isecop"))
 
     try:
         for name in arguments.names:
-            result = simulate(name)
-            columns = result["columns"]
+            if not arguments.plot_only:
+                command, cpu = simulate(name)
+            columns, figures = collect(name)
             if name == "temp":
                 plot_sweep(columns, PNG[name], "temperature (C)")
             elif name == "line":
@@ -232,13 +250,16 @@ def main(argv=None):
             elif name == "dac":
                 plot_sweep(columns, PNG[name], "trim code", steps=True)
             elif name == "startup":
-                plot_startup(columns, PNG[name], result["figures"]["settle_us"])
+                plot_startup(columns, PNG[name], figures["settle_us"])
             else:
                 plot_refresh(columns, PNG[name])
-            store(name, {"png": PNG[name], "deck": CURVES[name][0], "commit": commit,
-                         "uncommitted_changes": changed, "command": result["command"],
-                         "cpu_s": result["cpu_s"], "figures": result["figures"]})
-            print(f"{name}: {PNG[name]}, {result['cpu_s']} s of CPU, {result['figures']}")
+            if not arguments.plot_only:
+                store(name, {"png": PNG[name], "deck": CURVES[name][0], "commit": commit,
+                             "uncommitted_changes": changed, "command": command,
+                             "cpu_s": cpu, "figures": figures})
+                print(f"{name}: {PNG[name]}, {cpu} s of CPU, {figures}")
+            else:
+                print(f"{name}: {PNG[name]} redrawn from the run in {WORK / name}")
     except CurveError as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
