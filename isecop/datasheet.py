@@ -249,10 +249,11 @@ def load_run(name, build, root="."):
 
 
 def pending_keys(path):
-    keys = set()
+    keys = {}
     for line in need(path).read_text().splitlines():
         if line.strip():
-            keys.add(line.split()[0])
+            key, _, reason = line.strip().partition(" ")
+            keys[key] = reason.strip()
     return keys
 
 
@@ -637,10 +638,10 @@ def render(data):
     par("The transistor figures of the procedure (the master before and after trim, the step and",
         "the reach) are in the electrical characteristics.")
     if trim["yield"] is None:
-        par("The yield on the model is not yet available. It is the share of 200 seeded draws of",
-            "the real-number model that the procedure brings within 3 %, and the signoff run",
-            "above has no figure for model_trim_yield, because the model and its bench are not",
-            "built yet.")
+        par("The yield on the model, the share of 200 seeded draws of the real-number model",
+            "that the procedure brings within 3 %, is not yet available. The signoff run above",
+            "has no figure for model_trim_yield, which stands in the pending list because",
+            f"{trim['pending'].rstrip('.')}.")
     else:
         par(f"On the model, the procedure brings {trim['yield']} % of 200 seeded draws within 3 %",
             f"at the worst corner (model_trim_yield, model, {commits['isecop']}).")
@@ -699,7 +700,7 @@ def render(data):
         run = curves["runs"][name]
         add(f".. figure:: {Path(run['png']).name}", "   :width: 70%", "")
         add(textwrap.fill(f"{caption} (``{run['deck']}``, {run['commit_text']}, "
-                          f"{number(run['cpu_s'])} s of CPU)", WIDTH - 3,
+                          f"{number(run['cpu_s'], 2)} s of CPU)", WIDTH - 3,
                           initial_indent="   ", subsequent_indent="   "), "")
     add(".. figure:: copier_bank_layout.png", "   :width: 90%", "")
     add("   Drawn copier bank (``layout/plot.py``)", "")
@@ -786,7 +787,8 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
     data["trim"] = {"nominal": trim.NOMINAL_CODE, "units": trim.BASE_UNITS + trim.NOMINAL_CODE,
                     "base": trim.BASE_UNITS, "last": trim.LAST_CODE, "target": trim.TARGET_UA,
                     "tolerance": trim.PASS_TOLERANCE, "range": trim.READING_RANGE_UA,
-                    "yield": number(min(yields)) if yields else None}
+                    "yield": number(min(yields)) if yields else None,
+                    "pending": pending.get("isecop:spec:model_trim_yield", "not listed")}
 
     runs_text = need(root / runs_path).read_text()
     title = "Test mode with CLK running"
@@ -817,7 +819,7 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
 
 
 def commit_text(commit):
-    return f"commit {commit}" if commit else "the record names no commit"
+    return f"commit {commit}" if commit else "commit not recorded"
 
 
 def crossed_rows(run, root="."):
