@@ -14,7 +14,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet curves layout clean
 
 all: sequencer
 
@@ -122,8 +122,14 @@ build/model/isecop.vvp: $(MODEL_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -s copy_bench -o $@ $(MODEL_SOURCES)
 
-datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+# figures of the last signoff run of each configuration, the recorded runs and
+# doc/curves.json; nothing is simulated here but the sequencer's latencies
+datasheet: env
+	$(PYTHON) -m isecop.datasheet
+
+# the datasheet's curves at tt, about 8 minutes of CPU, most of it the macro
+curves: sequencer build/layout/copier_bank.gds
+	$(PYTHON) -m isecop.curves
 
 layout: env
 	$(PYTHON) layout/copier_bank.py
