@@ -115,7 +115,7 @@ MODEL_SOURCES := model/reference.sv model/trim_dac.sv model/master_mirror.sv mod
 	model/copier_bank.sv model/isecop.sv model/copy_bench.sv rtl/sequencer.sv
 
 # the model bench compiles its own copy in its run folder, so this image only shows that the model builds
-model: build/model/isecop.vvp build/layout/copier_bank.gds
+model: sequencer build/model/isecop.vvp build/layout/copier_bank.gds
 	signoff sim signoff/isecop.toml model --corner tt --samples 0
 
 build/model/isecop.vvp: $(MODEL_SOURCES)

@@ -38,8 +38,8 @@ PNG = {
     "macro": "doc/curve_refresh.png",
 }
 
-# a handover of the second round, at the rising CLK edge at 130 us
-HANDOVER_US = 130.0
+# a handover of the second round, at the rising CLK edge at 150 us
+HANDOVER_US = 150.0
 HANDOVER_SPAN_US = 0.2
 BIN_S = 1e-6
 FIGURE_SIZE = (5.0, 3.0)
