@@ -13,6 +13,8 @@ import numpy
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from isecop import ngspice  # noqa: E402
+
 CONFIG = "tb/curves.toml"
 CORNER = "tt"
 WORK = Path("build/curves")
@@ -45,7 +47,6 @@ BIN_S = 1e-6
 FIGURE_SIZE = (5.0, 3.0)
 DPI = 90
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
 
 class CurveError(RuntimeError):
@@ -93,20 +94,10 @@ def read_data(path, count):
 
 
 def read_figures(log, names):
-    found = {}
-    for line in Path(log).read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise CurveError(f"{log}: no {name}")
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise CurveError(f"{log}: {name} is not a number") from None
-    return figures
+    try:
+        return ngspice.figures(Path(log).read_text(errors="replace"), names)
+    except ngspice.SimulationError as error:
+        raise CurveError(f"{log}: {error}") from None
 
 
 def simulate(name):

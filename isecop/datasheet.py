@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from isecop import ngspice, tools
+
 GENERATOR = "python3 -m isecop.datasheet"
 OUTPUT = Path("doc/datasheet.rst")
 WIDTH = 92
@@ -18,14 +20,12 @@ CONFIGS = ("isecop", "copier_bank", "crossed")
 CORNERS = ("tt", "ss", "ff")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_COLUMNS = 8
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 LATENCY_BENCH = Path("tb/sequencer_latency_tb.sv")
 LATENCY_TOP = "sequencer_latency_tb"
 LATENCY_FIGURES = ("first_sample_edge", "outputs_valid_edge", "all_sampled_edge",
                    "test_start_edge", "test_end_edge", "resume_edge")
 CLOCK_PERIOD_US = 10.0
-TIME_OUT = 120
 
 # the process specification rates the hv devices at 3.3 V
 RATED_VOLTAGE_V = 3.3
@@ -222,22 +222,10 @@ def read_report(path):
 
 
 def read_figures(path, names):
-    found = {}
-    for line in need(path).read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    figures = {}
-    for name in names:
-        if name not in found:
-            raise DatasheetError(f"{path}: no figure {name}")
-        try:
-            figures[name] = float(found[name])
-        except ValueError:
-            raise DatasheetError(f"{path}: {name} = {found[name]} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise DatasheetError(f"{path}: {name} is not finite")
-    return figures
+    try:
+        return ngspice.figures(need(path).read_text(errors="replace"), names)
+    except ngspice.SimulationError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
 def load_run(name, build, root="."):
@@ -403,20 +391,9 @@ def latencies(rtl, folder):
         need(path)
     commands = [["iverilog", "-g2012", "-s", LATENCY_TOP, "-o", str(image), str(LATENCY_BENCH), str(rtl)],
                 ["vvp", "-n", str(image)]]
-    output = ""
-    for command in commands:
-        try:
-            result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True, timeout=TIME_OUT)
-        except FileNotFoundError:
-            raise DatasheetError(f"{command[0]} is not installed") from None
-        except subprocess.TimeoutExpired:
-            raise DatasheetError(f"{command[0]} timed out after {TIME_OUT} s") from None
-        if result.returncode != 0:
-            raise DatasheetError(f"{command[0]} exited with {result.returncode}:\n{result.stdout[-2000:]}")
-        output = result.stdout
+    tools.run(commands[0], folder / "latency_iverilog.log", DatasheetError)
     log = folder / "latency.log"
-    log.write_text(output)
+    tools.run(commands[1], log, DatasheetError)
     figures = read_figures(log, LATENCY_FIGURES)
     for name, value in figures.items():
         if value < 1 or not value.is_integer():

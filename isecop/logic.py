@@ -1,9 +1,10 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from isecop import tools
 
 TESTBENCH = Path("tb/sequencer_reset_tb.sv")
 TOP = "sequencer_reset_tb"
@@ -40,8 +41,6 @@ VIEWS = ("rtl", "netlist")
 TOOLS = ("iverilog", "vvp")
 RESULT = re.compile(r"unknown outputs: (\d+) in reset, (\d+) after release")
 BENCH_RESULT = re.compile(r"logic bench: (\d+) checks, (\d+) failures")
-TIME_OUT = 120
-LOG_TAIL = 40
 
 
 class LogicError(Exception):
@@ -69,18 +68,7 @@ def sources(view):
 
 
 def run(command, log):
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=TIME_OUT)
-    except FileNotFoundError:
-        raise LogicError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{command[0]} timed out after {TIME_OUT} s") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        tail = "\n".join(result.stdout.splitlines()[-LOG_TAIL:])
-        raise LogicError(f"{command[0]} exited with status {result.returncode} (log {log}):\n{tail}")
-    return result.stdout
+    return tools.run(command, log, LogicError)
 
 
 def parse(output, view):

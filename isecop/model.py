@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from isecop import model_trim, ngspice, trim
+from isecop import model_trim, ngspice, tools, trim
 
 # refresh schedule of the macro bench: CLK rises at 10 us and every 10 us after,
 # and the first slot starts at the third edge, after the reset synchroniser
@@ -37,7 +36,6 @@ MODEL_SOURCES = ("model/reference.sv", "model/trim_dac.sv", "model/master_mirror
                  "model/memory_cell.sv", "model/copier_bank.sv", "model/isecop.sv",
                  "model/copy_bench.sv", "rtl/sequencer.sv")
 MODEL_TOP = "copy_bench"
-TOOL_TIME_OUT = 300
 
 CELL_PARAMETERS = ("memory_cell_injection", "memory_cell_first_injection", "memory_cell_conductance_per_v",
                    "memory_cell_bus_v", "memory_cell_droop_ua_per_us", "memory_cell_twin_kick",
@@ -473,18 +471,7 @@ def measured_cell(header, netlist, folder, load_v):
 
 
 def run_tool(command, log):
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=TOOL_TIME_OUT)
-    except FileNotFoundError:
-        raise ModelError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{command[0]} timed out after {TOOL_TIME_OUT} s") from None
-    Path(log).write_text(result.stdout)
-    if result.returncode != 0 or "FATAL" in result.stdout:
-        tail = "\n".join(result.stdout.splitlines()[-20:])
-        raise ModelError(f"{command[0]} exited with status {result.returncode}:\n{tail}")
-    return result.stdout
+    return tools.run(command, log, ModelError)
 
 
 def model_record(folder, parameters, temp_c, vdda_v, load_v, root=Path(".")):

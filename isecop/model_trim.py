@@ -1,14 +1,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from isecop import ngspice, trim
+from isecop import ngspice, tools, trim
 
 DRAW_SEEDS = tuple(range(1, 201))
 MISMATCH_SEEDS = tuple(range(1, 13))
@@ -245,16 +244,7 @@ def compile_model(folder, root=Path(".")):
 
 
 def run_tool(command, log):
-    try:
-        result = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise ModelError(f"{command[0]} is not installed") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0 or re.search(r"^(FATAL|ERROR)\b", result.stdout, re.MULTILINE):
-        raise ModelError(f"{command[0]} failed (status {result.returncode}, log {log}):\n"
-                         f"{result.stdout[-2000:]}")
-    return result.stdout
+    return tools.run(command, log, ModelError)
 
 
 def readings_from(output):

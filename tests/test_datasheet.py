@@ -1,5 +1,4 @@
 import hashlib
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -101,20 +100,22 @@ def test_main_fails_without_a_run(tmp_path, capsys):
     assert not (tmp_path / "datasheet.rst").exists()
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-def test_latency_of_reset_synchroniser(tmp_path):
-    timing = datasheet.latencies(CASES / "sequencer_reset_sync.sv", tmp_path)
+def test_latency_without_reset_synchroniser(tmp_path):
+    # a sequencer whose RST_N clears the slot registers directly
+    timing = datasheet.latencies(CASES / "sequencer_async_release.sv", tmp_path)
+    assert timing["first_sample_edge"] == 1
+    assert timing["outputs_valid_edge"] == 5
+    assert timing["all_sampled_edge"] == 9
+    assert timing["test_start_edge"] == 3
+
+
+def test_latency_of_project_rtl(tmp_path):
+    timing = datasheet.latencies(ROOT / "rtl" / "sequencer.sv", tmp_path)
     assert timing["first_sample_edge"] == 3
     assert timing["outputs_valid_edge"] == 7
     assert timing["all_sampled_edge"] == 11
     assert timing["test_start_edge"] == 3
-
-
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-def test_latency_of_project_rtl(tmp_path):
-    timing = datasheet.latencies(ROOT / "rtl" / "sequencer.sv", tmp_path)
-    assert timing["outputs_valid_edge"] == timing["first_sample_edge"] + 4
-    assert timing["all_sampled_edge"] == timing["first_sample_edge"] + 8
+    assert timing["test_end_edge"] == 3
 
 
 def test_run_commit_by_input_hash():

@@ -1,4 +1,3 @@
-import shutil
 
 import numpy as np
 import pytest
@@ -204,10 +203,6 @@ def test_pwl_has_real_edges():
 
 # the model in Icarus
 
-needs_icarus = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("vvp")),
-                                  reason="Icarus Verilog is not installed")
-
-
 def model_errors(folder, cell):
     record = model.model_record(folder, {**MASTER_PARAMETERS, **IDEAL_CELL, **cell}, 27.0, 3.3, 1.5)
     times, columns = model.step_record(record["time_ns"] * 1e-9,
@@ -215,13 +210,11 @@ def model_errors(folder, cell):
     return model.copy_errors(times, columns[0], columns[1:]), model.model_copy_error(record)
 
 
-@needs_icarus
 def test_model_holds_its_injection(tmp_path):
     errors, worst = model_errors(tmp_path, {"memory_cell_injection": 0.01, "memory_cell_first_injection": 0.01})
     assert worst == pytest.approx(1.0, abs=1e-6)
 
 
-@needs_icarus
 def test_first_sample_counts_for_the_b_cells_only(tmp_path):
     errors, worst = model_errors(tmp_path, {"memory_cell_first_injection": 0.02})
     # A cells are counted after their second sample, B cells after their first
@@ -229,13 +222,11 @@ def test_first_sample_counts_for_the_b_cells_only(tmp_path):
     assert errors[4:] == pytest.approx([2.0] * 4, abs=1e-6)
 
 
-@needs_icarus
 def test_twin_kick_acts_in_the_last_slot(tmp_path):
     errors, worst = model_errors(tmp_path, {"memory_cell_twin_kick": -0.004})
     assert worst == pytest.approx(0.1, abs=1e-6)
 
 
-@needs_icarus
 def test_model_conductance_glitch_and_droop(tmp_path):
     cell = {**IDEAL_CELL, "memory_cell_conductance_per_v": -0.002, "memory_cell_glitch_fc": 40.0,
             "memory_cell_droop_ua_per_us": 1e-5}
@@ -244,7 +235,6 @@ def test_model_conductance_glitch_and_droop(tmp_path):
     assert model.model_copy_error(record) == pytest.approx(0.02, abs=1e-3)
 
 
-@needs_icarus
 def test_model_without_a_parameter_fails(tmp_path):
     parameters = {**MASTER_PARAMETERS, **IDEAL_CELL}
     del parameters["memory_cell_glitch_fc"]

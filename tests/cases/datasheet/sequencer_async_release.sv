@@ -1,5 +1,3 @@
-// The sequencer with RST_N taken through two flops, so that the first SAMPLE
-// comes at the third rising CLK edge after release. A test input only.
 module sequencer (
     input  logic       CLK,
     input  logic       RST_N,
@@ -9,12 +7,11 @@ module sequencer (
     output logic       TEST
 );
 
-    logic       reset_meta;
-    logic       reset_sync;
     logic       test_meta;
     logic       test_sync;
     logic [2:0] pointer;
 
+    // a cell drives its output in the four slots after its own sample
     function automatic logic [3:0] drive_pattern(input logic [2:0] slot);
         logic [2:0] age;
         for (int k = 0; k < 4; k++) begin
@@ -23,17 +20,9 @@ module sequencer (
         end
     endfunction
 
+    // test request synchroniser
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
-            reset_meta <= 1'b0;
-            reset_sync <= 1'b0;
-        end else begin
-            reset_meta <= 1'b1;
-            reset_sync <= reset_meta;
-        end
-
-    always_ff @(posedge CLK or negedge reset_sync)
-        if (!reset_sync) begin
             test_meta <= 1'b0;
             test_sync <= 1'b0;
         end else begin
@@ -41,8 +30,9 @@ module sequencer (
             test_sync <= test_meta;
         end
 
-    always_ff @(posedge CLK or negedge reset_sync)
-        if (!reset_sync) begin
+    // slot registers
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) begin
             pointer <= '0;
             SAMPLE  <= '0;
             DRIVE   <= '0;
