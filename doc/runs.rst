@@ -71,8 +71,8 @@ Whole-macro runs
 
 These runs use the fixture of the macro bench (``tb/macro.sp``) with other
 stimuli: every block as transistors, the sequencer co-simulated in Icarus, the
-loads at 1.5 V behind 10 kOhm and 1 pF, and TEST held at 1.0 V. Slot s starts
-at the rising CLK edge at 10 us + s × 10 us. Cell s samples in slot s (A0 to
+loads at 1.5 V behind 10 kOhm and 1 pF, and TEST held at 1.0 V. RST_N is released at 5 us and passes the sequencer's two-flop synchroniser,
+so slot s starts at the rising CLK edge at 30 us + s × 10 us. Cell s samples in slot s (A0 to
 A3, then B0 to B3), A_k drives OUT_k in slots k+1 to k+4, and B_k drives it in
 slots k+5 to k+8. The decks are ``tb/runs_test_mode.sp``,
 ``tb/runs_clock_stop.sp`` and ``tb/runs_shifter.sp``.
@@ -93,25 +93,18 @@ them in the extracted bank. Their copy errors are the transient part alone
 sampled-noise estimate that the macro bench's post step adds. The figures
 below were made on the design of this revision: the keeper released by the
 delayed all-clear and the bank with its VSS track between BUS and the outputs.
-The test-mode runs and the two shifter runs were made at commit 8ca47a9, the
-runs with CLK running with steps of at most 0.1 us as in the macro bench. The
-runs with CLK stopped take steps of up to 1 us. The 1 ms run at ff was made
-before the decks also set every cell's cascode and memory drains to 0 V at the
-start, which only fixes where the operating point starts.
-
-Every whole-macro run below was made before RST_N was released through its
-synchroniser, with the first slot at 10 us, and the times and commands in
-this section are those of the runs as made. The synchroniser delays the whole
-schedule by two CLK periods, so the decks and the make targets now place every
-slot, CLK stop and test request 20 us later (``test_on=140u``
-and ``test_off=220u`` for test_stopped). The runs have not been made again on
-the moved decks, and their figures stand as recorded.
-
+The test-mode runs, the 1 ms run at ff and the unpatched shifter run were
+made at commit 1e1b226, after RST_N got its synchroniser, and the patched
+shifter run at commit 7b4b22b. The runs with CLK running take steps of
+at most 0.1 us as in the macro bench, and the runs with CLK stopped steps of up
+to 1 us. The same runs made before the synchroniser, with every slot 20 us
+earlier, gave the same figures within the last digit given here, except the
+TEST steering's peak in the stopped gap (23 nV).
 Test mode with CLK running
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-TEST_EN rises 3 us into slot 3 (at 43 us, while A3 samples) and falls 5 us
-into slot 7 (at 85 us). The run ends at 190 us, when every output has finished
+TEST_EN rises 3 us into slot 3 (at 63 us, while A3 samples) and falls 5 us
+into slot 7 (at 105 us). The run ends at 210 us, when every output has finished
 one hold interval of a cell sampled after test mode. The start and end of test
 mode are read from the TEST steering phase (TEST_H, ``xdut.test_h``). The
 tester's reading is the TEST pin current averaged over each test slot, against
@@ -130,23 +123,23 @@ Run test_running at tt (27 C, 3.3 V), made by ``make runs-test`` with
      - Extracted
      - Verdict
    * - start of test mode
-     - TEST_H rises 30.6 ns after the edge at 70 us (slot 6), the third
+     - TEST_H rises 30.6 ns after the edge at 90 us (slot 6), the third
        rising CLK edge after TEST_EN rose, 26.2 ns after the last BUS
        steering opened
      - at a slot boundary
    * - end of test mode
-     - TEST_H falls 3.2 ns after the edge at 110 us (slot 10), the third edge
+     - TEST_H falls 3.2 ns after the edge at 130 us (slot 10), the third edge
        after TEST_EN fell, and B2's BUS steering closes 26.1 ns later
      - at a slot boundary, refresh resumes with B2
    * - gate switches during test mode
      - at most 1.2 nV on every gate switch phase
      - no cell samples
    * - tester's reading
-     - 0.99128 uA in slot 6 (0.262 % under the master of 0.99389 uA before
-       test mode), 0.99384 to 0.99412 uA in slots 7 to 9 (at most 0.023 %)
+     - 0.99129 uA in slot 6 (0.262 % under the master of 0.99390 uA before
+       test mode), 0.99384 to 0.99412 uA in slots 7 to 9 (at most 0.022 %)
      - within 0.27 %
    * - copy error, cells driving through test mode (A2, A3, B0, B1)
-     - 0.004 to 0.039 % (held_through_test_error_pct 0.039)
+     - 0.003 to 0.038 % (held_through_test_error_pct 0.038)
      - no cell corrupted
    * - copy error, cells sampled after test mode (B2, B3, A0, A1)
      - 0.024 to 0.072 % (copy_error_transient_pct 0.072)
@@ -161,13 +154,13 @@ error.
 Test request with CLK stopped
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CLK stops low after its edge at 90 us, with A0 sampling in slot 8 and the four
-B cells driving the outputs. TEST_EN is high from 120 us to 200 us, and CLK
-gives three more edges from 290 us. The droop is taken between 5 us windows at
+CLK stops low after its edge at 110 us, with A0 sampling in slot 8 and the
+four B cells driving the outputs. TEST_EN is high from 140 us to 220 us, and
+CLK gives three more edges from 310 us. The droop is taken between 5 us windows at
 the start and the end of the gap.
 
 Run test_stopped at tt (27 C, 3.3 V), made by ``make runs-test`` with
-``signoff sim tb/runs.toml -j 1 --samples 0 clock_stop --corner tt --at gap=200u --at test_on=120u --at test_off=200u --out build/runs/test_stopped``.
+``signoff sim tb/runs.toml -j 1 --samples 0 clock_stop --corner tt --at gap=200u --at test_on=140u --at test_off=220u --out build/runs/test_stopped``.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +173,7 @@ Run test_stopped at tt (27 C, 3.3 V), made by ``make runs-test`` with
      - 0.99 pA, averaged and at its peak (test_stopped_ua 9.9e-7)
      - the tester's reading is missing
    * - TEST steering phase
-     - at most 23 nV in the gap and 0.71 mV over the three edges after it
+     - at most 26 nV in the gap and 0.71 mV over the three edges after it
      - test mode never starts
    * - output droop in the 200 us gap
      - 0.088 % on every output (0.46 %/ms), with the hold nodes at 1.008 V
@@ -234,9 +227,9 @@ One level shifter slowed
 
 The patch ``tests/cases/slow_shifter.patch`` is a deliberate test change. It
 writes the SAMPLE1 shifter out in place of its ``level_shifter`` instance and
-pulls its inverted output up through a long pMOS into
-216 fF of cap_cmim, so A1's sample phase ends and its gate switch opens about
-200 ns late. ``make runs-shifter`` runs the bench on the working tree, copies
+pulls its inverted output up through two pMOS in series into 0.98 pF of
+cap_cmim, so A1's sample phase ends and its gate switch opens about 200 ns
+late. ``make runs-shifter`` runs the bench on the working tree, copies
 the project to ``build/runs/shifter_copy``, applies the patch there and runs
 the bench again. The bench is the macro bench with the phase lines saved. It
 prints the macro's copy error, the time from the fall of SAMPLE1 (and SAMPLE2)
@@ -260,36 +253,34 @@ in the patched copy.
      - Verdict
    * - SAMPLE1 fall to A1's gate switch open
      - 2.72 ns
-     - no figure
-     - patched run failed
+     - 202.8 ns
+     - A1 opens late
    * - BUS closings in 16 slots
      - 16
-     - no figure
-     -
+     - 16
+     - no closing missed
    * - BUS gap at the 15 slot boundaries
      - 26.19 to 26.28 ns
-     - no figure
-     -
+     - 26.19 to 45.41 ns
+     - the boundary after A1's slot waits for A1
    * - times two BUS steerings were closed together, and gate switches closed
        on an open BUS steering
      - 0 and 0
-     - no figure
-     -
+     - 0 and 0
+     - phase order kept
    * - copy_error_transient_pct, all eight cells
      - 0.072 (A1)
-     - no figure
-     -
+     - 0.083 (A1)
+     - within 1.5 %
 
-On this revision the patched run fails. Its operating point fails in gmin
-stepping, source stepping and ngspice's transient operating point, with the
-reference's nodes at NaN, and the run stops before it starts. Raising the
-operating point's iteration and step limits (``itl1=1000``, ``gminsteps=200``,
-``srcsteps=200``, tried by hand on the run's deck) did not help. The run is
-kept as a failure. An earlier revision, with the keeper on the all-clear alone
-and the bank without its VSS track, ran the patched macro from ngspice's
-transient operating point: A1's gate switch then opened 204.0 ns after SAMPLE1
-fell (2.64 ns unpatched), the 16 BUS closings kept gaps of 26.05 to 26.16 ns,
-no two BUS steerings were ever closed together, and the copy error of the A
-cells copied in the second round went from 0.071 to 0.086 % to 0.080 to
-0.091 %. The interlock held A2's BUS steering open until A1's had opened, so
-the order was kept.
+The interlock held A2's BUS steering open until A1's had opened, so the gap
+at that boundary grew to 45.4 ns and the order was kept. Only A1's copy moved,
+from 0.072 to 0.083 %, and this run does not show why.
+
+The slowed shifter first pulled its output up through a starved pMOS (L 14.3
+um) into 216 fF. With that device the patched macro's operating point failed
+in gmin stepping, source stepping and ngspice's transient operating point,
+with the reference's nodes at NaN, and raising the operating point's iteration
+and step limits did not help. The run was then kept as a failure. The patch
+now uses a pMOS of L 2 um and a larger capacitor for the same delay, and the
+operating point converges in dynamic gmin stepping.
