@@ -71,7 +71,7 @@ PORT_FUNCTIONS = {
     "VDDL": ("supply", "1.2 V", "sequencer supply"),
     "VSS": ("ground", "", "common ground"),
     "CLK": ("input", "VDDL", "100 kHz refresh clock, one slot a period"),
-    "RST_N": ("input", "VDDL", "active-low reset of the sequencer"),
+    "RST_N": ("input", "VDDL", "active-low reset of the sequencer, asserted at once and released on the second CLK edge"),
     "TEST_EN": ("input", "VDDL", "test request, taken at a slot boundary"),
     "TRIM": ("input", "VDDA", "static trim code, TRIM4 the MSB, 0 gives the least current"),
     "TEST": ("output", "analog", "master current in test mode, held at 1.0 V by the tester"),
@@ -80,7 +80,7 @@ PORT_FUNCTIONS = {
 
 SEQUENCER_FUNCTIONS = {
     "CLK": "refresh clock",
-    "RST_N": "asynchronous reset, active low",
+    "RST_N": "reset, active low, asserted at once and released through two flip-flops",
     "TEST_EN": "test request",
     "SAMPLE": "cell s samples the master while SAMPLE[s] is high (A0 to A3, then B0 to B3)",
     "DRIVE": "OUT_k is driven by A_k while DRIVE[k] is high, otherwise by B_k",
