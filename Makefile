@@ -62,7 +62,12 @@ test: pytest signoff pending
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
+# the commit of the run, for the datasheet, since signoff's report hashes only
+# the netlists, decks and patches among its inputs
 signoff: sequencer build/layout/copier_bank.gds
+	@mkdir -p build/signoff
+	@{ git rev-parse --short=7 HEAD; git status --porcelain --untracked-files=no | sed -n '1s/.*/with uncommitted changes/p'; } \
+	  | paste -sd' ' > build/signoff/commit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -313,6 +313,27 @@ that sweep took 9 s for 17 codes, while an operating point a code, with the
 TRIM sources changed by ``alter``, takes about 0.5 s. The bench now runs one
 operating point for each code that it needs.
 
+Sample at the entry to test mode
+--------------------------------
+
+The first memory cell model took its sample from BUS at the instant its SAMPLE
+bit fell. At the edge that starts test mode, TEST rises at the same instant and
+the master mirror model moves the master to the TEST pin, so the cell sampled
+in the slot before test mode held nothing, and the logic bench counted its
+output as driven by no cell. In the circuit the gate switch opens a BUS gap
+before any BUS steering moves. The cell model now holds the BUS current of one
+BUS gap before the edge.
+
+Operating point of the slowed shifter
+-------------------------------------
+
+The test change that slows the SAMPLE1 shifter first pulled its output up
+through a starved pMOS (W 0.3 um, L 14.3 um) into 216 fF. With it the patched
+macro's operating point failed in every stepping method, with NaN on the
+reference's nodes, although the shifter alone found its operating point at
+once. A pMOS of L 2 um into 0.98 pF gives the same 200 ns delay, and the
+patched macro then starts from dynamic gmin stepping.
+
 Open points of the first cut
 ----------------------------
 

@@ -112,7 +112,7 @@ the master at the end of the slot before test mode. The four cells that drive
 through test mode hold for 80 us instead of 40 us, so their error is given
 apart from that of the cells sampled after test mode.
 
-Run test_running at tt (27 C, 3.3 V), made by ``make runs-test`` with
+Run test_running at tt (27 C, 3.3 V), commit 1e1b226, made by ``make runs-test`` with
 ``signoff sim tb/runs.toml -j 1 --samples 0 test_mode --corner tt --out build/runs/test_running``.
 
 .. list-table::
@@ -159,7 +159,7 @@ four B cells driving the outputs. TEST_EN is high from 140 us to 220 us, and
 CLK gives three more edges from 310 us. The droop is taken between 5 us windows at
 the start and the end of the gap.
 
-Run test_stopped at tt (27 C, 3.3 V), made by ``make runs-test`` with
+Run test_stopped at tt (27 C, 3.3 V), commit 1e1b226, made by ``make runs-test`` with
 ``signoff sim tb/runs.toml -j 1 --samples 0 clock_stop --corner tt --at gap=200u --at test_on=140u --at test_off=220u --out build/runs/test_stopped``.
 
 .. list-table::
@@ -192,7 +192,7 @@ boundary. The longest gap is the time from the last edge at which an output
 leaves 1.5 % of its copy (the master at the end of the cell's sample). No
 output does so within 1 ms, so it is extrapolated from the droop.
 
-Run clock_stop_ff at ff (85 C, 3.6 V, res and cap bcs), made by
+Run clock_stop_ff at ff (85 C, 3.6 V, res and cap bcs), commit 1e1b226, made by
 ``make runs-clock`` with
 ``signoff sim tb/runs.toml -j 1 --samples 0 clock_stop --corner ff --at gap=1m --out build/runs/clock_stop_ff``.
 

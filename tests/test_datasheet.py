@@ -136,3 +136,33 @@ def test_ports_grouped_into_buses():
     ports = ["VDDA", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "TEST", "OUT0", "OUT1"]
     assert [name for _, name in datasheet.grouped(ports)] == [
         "VDDA", "TRIM[4:0]", "TEST", "OUT[1:0]"]
+
+
+def head_report(path):
+    text = subprocess.run(["git", "-C", str(ROOT), "show", f"HEAD:{path}"], stdout=subprocess.PIPE,
+                          check=True).stdout
+    return {"inputs": {path: hashlib.sha256(text).hexdigest()}}
+
+
+def test_run_label_takes_the_commit_of_make_signoff(tmp_path):
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=7", "HEAD"],
+                          stdout=subprocess.PIPE, text=True, check=True).stdout.strip()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "commit").write_text(f"{head}\n")
+    assert datasheet.run_label(head_report("README.md"), ROOT, tmp_path) == f"commit {head}"
+
+
+def test_run_label_refuses_a_commit_with_other_inputs(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    first = subprocess.run(["git", "-C", str(ROOT), "rev-list", "--max-parents=0", "HEAD"],
+                           stdout=subprocess.PIPE, text=True, check=True).stdout.split()[0]
+    (tmp_path / "signoff" / "commit").write_text(f"{first[:7]}\n")
+    with pytest.raises(datasheet.DatasheetError, match="differ"):
+        datasheet.run_label(head_report("README.md"), ROOT, tmp_path)
+
+
+def test_run_label_refuses_a_garbled_commit_file(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "commit").write_text("not a commit\n")
+    with pytest.raises(datasheet.DatasheetError, match="does not hold a commit"):
+        datasheet.run_label(head_report("README.md"), ROOT, tmp_path)

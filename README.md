@@ -90,10 +90,13 @@ that resistor.
 | output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own) | none failed | 0 | 0 | 0 |
+| model_agreement, model against the transistor copy run | at most 0.3 pp | 0.017 (0.049 against 0.066) | 0.006 (0.040 against 0.034) | 0.030 (0.056 against 0.086) |
+| model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
+| logic_bench | none failed | 0 | | |
 | logic_reset | none unknown | 0 | | |
 | flow_routing | no violation | 0 | | |
-| flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.324 (hold) | | |
-| flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.105 (hold) | | |
+| flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.325 (hold) | | |
+| flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.106 (hold) | | |
 
 The loop rows give the phase margin with the unity-gain frequency in
 parentheses. `tb/loop.sp` builds one schematic memory cell from its three parts
@@ -104,26 +107,34 @@ unity-gain frequency is within 4 % of gm/C of the memory device over the hold
 node (0.244 MHz at tt, printed as sample_unity_estimate_hz), because the
 capacitance at the cascode drain and BUS adds a little to C_H.
 
-Every figure in the table comes from `signoff run` on `signoff/isecop.toml`
-(25 minutes on 8 cores) and on `signoff/copier_bank.toml` at commit 8ca47a9,
-the flow rows from `signoff sim signoff/isecop.toml flow --corner tt` at
-commit 295b017, and logic_reset from `signoff sim signoff/isecop.toml logic
---corner tt` at commit 6bce334. Where a row has samples or loads, the range covers all its
-runs. The macro rows of both configurations
-simulate the bank extracted and the other blocks schematic; signoff labels
-them schematic because not every block is drawn, and for that reason it holds
-drawn_copy_accuracy open (a 'tool:' row in `signoff/pending`). The unity-gain
-frequencies of the loop rows come from `signoff sim signoff/isecop.toml loop`
-at each corner. The model rows and logic_bench are not built yet and stand in
-`signoff/pending`.
+Every figure in the table comes from `make signoff`, which ran `signoff run`
+whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
+`signoff/isecop.toml` at commit 5815215 (the isecop configuration took 32
+minutes on 8 cores, beside other runs, and passed with its four faults caught).
+Where a row has samples or loads, the range covers all its runs. The macro rows
+of both configurations simulate the bank extracted and the other blocks
+schematic; signoff labels them schematic because not every block is drawn, and
+for that reason it holds drawn_copy_accuracy open (a 'tool:' row in
+`signoff/pending`). The unity-gain frequencies of the loop rows come from
+`signoff sim signoff/isecop.toml loop` at each corner. The model rows give the
+model's and the transistors' copy errors in parentheses, both without the
+sampled noise.
 
-The logic bench (`isecop/logic.py`) runs the sequencer's reset test
-(`tb/sequencer_reset_tb.sv`) in Icarus on the RTL and on its gate-level netlist
-from `make sequencer`. It counts the SAMPLE, DRIVE and TEST bits that are X or Z
-while RST_N is asserted with CLK running and after each of the three rising
-CLK edges that follow the release (two for the reset synchroniser and the
-first slot), and reports the sum as logic.reset_unknowns (0 on
-both). pytest runs the RTL schedule testbench `tb/sequencer_tb.sv` in Icarus.
+The logic bench (`isecop/logic.py`) runs two Icarus testbenches. The reset
+test (`tb/sequencer_reset_tb.sv`) runs on the RTL and on its gate-level netlist
+from `make sequencer`. It counts the SAMPLE, DRIVE and TEST bits that are X or
+Z while RST_N is asserted with CLK running and after each of the three rising
+CLK edges that follow the release (two for the reset synchroniser and the first
+slot), and reports the sum as logic.reset_unknowns. The self-checking bench
+(`tb/logic_tb.sv`) runs the sequencer RTL inside the real-number model with
+every copy error set to zero, so that each current it checks is either the
+master or nothing. Through reset, two rounds, test mode entered and left
+mid-slot, CLK stopped in a normal and in a test slot, and a reset mid-slot, it
+checks in every slot that SAMPLE selects the next cell, that each output
+carries the master from exactly the cell of its pair that sampled last and
+never from a sampling cell, that the TEST pin carries the master only in test
+mode, and that no phase changes except on a rising CLK edge or with RST_N. It
+reports its failed checks as logic.failures.
 
 `make flow` takes the sequencer RTL through the stock OpenROAD flow
 (`$FLOW_HOME`, platform ihp-sg13g2) on two cores, from scratch in `build/flow`,
@@ -134,14 +145,16 @@ the violations left after detailed routing and each corner's worst setup or
 hold slack from the flow's reports, in about 2 minutes. Hold sets both slacks,
 because the 10 us clock leaves about 8 us of setup slack.
 
-One tt macro run logged 365 s of analysis on one ngspice thread in the
+One tt macro run logged 451 s of analysis on one ngspice thread in the
 `signoff run` above (KLU, gear, reltol 1e-4, steps of at most 0.1 us, eight
-runs side by side), against 868 s with the sequencer as kit transistors and
-150 s aimed at. The phase generator holds 436 of the run's 580 transistors, and
-most time points fall in the 40 ns after each CLK edge, where its gates switch
-in turn. The shortfall stands in `signoff/pending` (macro_cpu), and
-`doc/design_notes.rst` gives the profile and the attempts. The sequencer bench takes 69 to 71 s
-of CPU at each corner and the phase generator bench 140 to 190 s.
+runs side by side with other runs on the machine), and the 27 macro runs of the
+models configuration 203 minutes, against 868 s for one run with the sequencer
+as kit transistors and 150 s aimed at. The phase generator holds 436 of the
+run's 580 transistors, and most time points fall in the 40 ns after each CLK
+edge, where its gates switch in turn. The shortfall stands in `signoff/pending`
+(macro_cpu), and `doc/design_notes.rst` gives the profile and the attempts.
+The sequencer bench takes 102 to 110 s of CPU at each corner and the phase
+generator bench 152 to 208 s, in the same run.
 
 The crossed corners of `doc/crossed_corners.rst` (process against the other
 ends of the temperature and supply ranges, against the opposite resistor and
@@ -150,6 +163,36 @@ once outside CI. `signoff/crossed.toml` reruns in CI the two benches that once
 stopped there. The recorded runs outside CI (supply ramps, test mode with CLK
 running and stopped, CLK stopped for 1 ms, one slowed level shifter) are in
 `doc/runs.rst`.
+
+## Model
+
+`model/` holds a real-number SystemVerilog model of the macro, one module a
+block, which Icarus runs around the sequencer RTL. The master is the trim DAC's
+unit current times its units (56 plus the legs that TRIM switches on) times
+the mirror's ratio, with the reference's temperature and supply terms. A memory
+cell holds the BUS current from the end of its sample, changed by its
+charge-injection error (a separate one for the first sample into a discharged
+C_H), and its output follows the load voltage by the cell's conductance ratio,
+falls at its droop rate over the hold, dips while its twin samples, and takes
+the glitch charge of each handover over 1 us.
+
+Every parameter comes from transistor block benches that the model's command
+benches run themselves at the corner that signoff gives them, and a missing one
+stops the model. The master path's operating points at codes 0, 1, 2, 4, 8, 16
+and 14, at -40 and 85 C and at 2.7 and 3.6 V give the unit current, each TRIM
+leg in units, the mirror's ratio and the temperature and supply terms. One
+transient of pair 0 of the extracted bank, driven through 1 kOhm with 0.5 ns
+edges, gives the cell's injection, conductance ratio, droop, twin dip and
+glitch.
+
+| Bench | Runs | Prints |
+|---|---|---|
+| model (`isecop/model.py`) | the block benches; the model over the macro bench's schedule and 1.5 V loads; a transistor copy run of the reference, DAC and master mirror with the extracted bank, whose phase lines are driven by sources with the phase generator's order, 26.4 ns BUS gap and 1.6 ns output overlap at tt | model_copy_error_pct and transistor_copy_error_pct, measured as in the macro bench without the sampled noise, and agreement_pp |
+| model_trim (`isecop/model_trim.py`) | the master path's block benches; 12 seeded mismatch runs of the master path for the spread of the unit leg, the reference and the mirror; 200 seeded draws on the model, each put through `isecop.trim.trim` unchanged, reading the model's TEST current | yield_pct, and every miss with its seed, code and error |
+
+The copy run stands in for the whole macro because one macro run costs 6 to 7
+minutes of CPU, while the model bench takes 63 to 93 s a corner and model_trim
+about 55 s. `make model` builds the model and runs the model bench at tt.
 
 ## Set-up
 
@@ -184,7 +227,7 @@ the layout.
 | `make flow` | the sequencer through the stock OpenROAD flow in `build/flow` |
 | `make curves` | the datasheet's curves at tt in `doc/` (master against temperature, VDDA and trim code, start-up, a refresh round on the extracted bank), through `tb/curves.toml`, recorded in `doc/curves.json` |
 | `make datasheet` | `doc/datasheet.rst` from the last `signoff run` of each configuration, the recorded runs and `doc/curves.json`; it fails when a file or figure is missing |
-| `make model` | not built yet (listed in `signoff/pending`) |
+| `make model` | compiles the model in Icarus and runs the model bench at tt |
 
 ## Layout
 
@@ -245,11 +288,14 @@ printed at the end of `make test`.
 Four planted faults, each a patch in `tests/faults/` whose first lines say that
 it is a deliberate test bug, show that the checks catch a designer's slip.
 signoff applies each to a copy of the project and reruns the row or check
-that it names, at every corner and sample.
+that it names, at every corner and sample. The DAC fault has two entries, one
+for the transistor row and one for the model, whose DAC legs are measured on
+the transistors.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | dac_leg_on_wrong_bit | the trim DAC's 4-unit leg steered by TRIM3 | trim_lsb (a nine-unit step from code 7 to 8) |
+| dac_leg_on_wrong_bit_model | the same patch, seen on the model | model_trim_yield (13 % at ss and 0.5 % at ff, 95 % at tt) |
 | regulator_cap_on_input | the regulator's compensation capacitor on the memory drain | hold_loop_margin (21 to 23 deg) |
 | drive_without_reset | DRIVE left out of the sequencer's reset | logic_reset |
 | dummy_on_cascode_drain | the drawn dummy switch with one end on X instead of the hold node | LVS of `signoff/copier_bank.toml` |
@@ -263,11 +309,12 @@ run it.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, the memory cell's parts, and the macro top |
-| `tb/` | ngspice testbenches, one a bench, the sequencer's Icarus testbench, and `runs.toml`, the configuration of the recorded runs |
+| `tb/` | ngspice testbenches, one a bench, the sequencer's Icarus testbenches, and the configurations of the recorded runs (`runs.toml`) and the curves (`curves.toml`) |
 | `rtl/` | sequencer and its Yosys script |
+| `model/` | real-number SystemVerilog model, one module a block, and its Icarus testbenches |
 | `flow/` | OpenROAD flow configuration, SDC and step scripts of the sequencer |
 | `layout/` | gdstk script of the copier bank and its picture |
-| `isecop/` | sizing tables, ngspice runner, trim procedure, standard-cell netlist writer, sampled-noise step, flow bench, curves and datasheet generator |
+| `isecop/` | sizing tables, ngspice and tool runners, trim procedure, standard-cell netlist writer, sampled-noise step, model, model_trim, logic and flow benches, curves and datasheet generator |
 | `tests/` | pytest, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the specification's limits, `pending` |
 | `doc/` | datasheet and its curves, design review, design notes, recorded runs, layout picture |
