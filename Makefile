@@ -14,7 +14,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet curves layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet datasheet-check curves layout clean
 
 all: sequencer
 
@@ -57,7 +57,7 @@ flow:
 	rm -rf $(FLOW_WORK)
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/sequencer.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2
 
-test: pytest signoff pending
+test: pytest signoff datasheet-check pending
 
 pytest: env
 	$(PYTHON) -m pytest -q tests
@@ -83,38 +83,46 @@ runs-ramp: sequencer
 	test $$runs -eq $$((2 * $(words $(subst $(comma), ,$(RAMPS))))) \
 	  || { echo "runs-ramp: $$runs ramp runs gave a settle time"; exit 1; }
 
-# Whole-macro runs on the extracted bank, through tb/runs.toml. Each fails when
-# signoff does or when its log lacks one of the figures named after it.
+# Whole-macro runs on the extracted bank, through tb/runs.toml. Each is stamped
+# with the commit it starts at, and fails when signoff does or when its log
+# lacks one of the figures that doc/runs.json then records.
 RUNS_SIM := signoff sim tb/runs.toml -j 1 --samples 0
+RUNS_RECORD := $(PYTHON) -m isecop.runs
 SHIFTER_COPY := build/runs/shifter_copy
-run_figures = for figure in $(2); do \
-	  grep -qE "^$$figure = -?[0-9]" build/runs/$(1)/spec/*/*/run.log \
-	    || { echo "$(1): the run gave no $$figure"; exit 1; }; \
-	done
+SHIFTER_FIGURES := copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_gap_max_ns bus_closings \
+	bus_overlap_count gate_order_violations
 
 runs: runs-ramp runs-test runs-clock runs-shifter
 
 runs-test: sequencer build/layout/copier_bank.gds
+	$(RUNS_RECORD) stamp test_running
 	$(RUNS_SIM) test_mode --corner tt --out build/runs/test_running
-	@$(call run_figures,test_running,test_start_slot test_end_slot test_reading_error_pct held_through_test_error_pct copy_error_transient_pct)
+	$(RUNS_RECORD) record test_running test_mode test_start_slot test_end_slot test_start_edges \
+	  test_end_edges test_reading_error_pct held_through_test_error_pct copy_error_transient_pct
+	$(RUNS_RECORD) stamp test_stopped
 	$(RUNS_SIM) clock_stop --corner tt --at gap=200u --at test_on=140u --at test_off=220u --out build/runs/test_stopped
-	@$(call run_figures,test_stopped,test_stopped_ua test_steering_peak_v test_steering_restart_v droop_pct hold_droop_mv_per_ms)
+	$(RUNS_RECORD) record test_stopped clock_stop test_stopped_ua test_steering_peak_v \
+	  test_steering_restart_v droop_pct hold_droop_mv_per_ms
 
 runs-clock: sequencer build/layout/copier_bank.gds
+	$(RUNS_RECORD) stamp clock_stop_ff
 	$(RUNS_SIM) clock_stop --corner ff --at gap=1m --out build/runs/clock_stop_ff
-	@$(call run_figures,clock_stop_ff,droop_rate_pct_per_ms hold_droop_mv_per_ms gap_limit_us)
+	$(RUNS_RECORD) record clock_stop_ff clock_stop gap_us droop_pct droop_rate_pct_per_ms \
+	  hold_droop_mv_per_ms gap_limit_us gap_limit_extrapolated
 
 # The slowed shifter is a patch on a copy of the project, never on this tree.
 runs-shifter: sequencer build/layout/copier_bank.gds
+	$(RUNS_RECORD) stamp shifter_unpatched
 	$(RUNS_SIM) shifter --corner tt --out build/runs/shifter_unpatched
-	@$(call run_figures,shifter_unpatched,copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_closings)
+	$(RUNS_RECORD) record shifter_unpatched shifter $(SHIFTER_FIGURES)
 	rm -rf $(SHIFTER_COPY)
 	mkdir -p $(SHIFTER_COPY)/build
 	rsync -a --exclude=/build --exclude=/.git ./ $(SHIFTER_COPY)/
 	cp -r build/sequencer build/layout $(SHIFTER_COPY)/build/
 	cd $(SHIFTER_COPY) && patch -p1 < tests/cases/slow_shifter.patch
+	$(RUNS_RECORD) stamp shifter_patched
 	cd $(SHIFTER_COPY) && $(RUNS_SIM) shifter --corner tt --out $(CURDIR)/build/runs/shifter_patched
-	@$(call run_figures,shifter_patched,copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_closings)
+	$(RUNS_RECORD) record shifter_patched shifter $(SHIFTER_FIGURES)
 
 MODEL_SOURCES := model/reference.sv model/trim_dac.sv model/master_mirror.sv model/memory_cell.sv \
 	model/copier_bank.sv model/isecop.sv model/copy_bench.sv rtl/sequencer.sv
@@ -131,6 +139,11 @@ build/model/isecop.vvp: $(MODEL_SOURCES)
 # doc/curves.json; nothing is simulated here but the sequencer's latencies
 datasheet: env
 	$(PYTHON) -m isecop.datasheet
+
+# the generator on the run just made, written under build/ so that the
+# committed datasheet keeps the run that it names
+datasheet-check: env
+	$(PYTHON) -m isecop.datasheet -o build/datasheet.rst
 
 # the datasheet's curves at tt, about 8 minutes of CPU, most of it the macro
 curves: sequencer build/layout/copier_bank.gds

@@ -85,6 +85,9 @@ row. ``make runs-test``, ``make runs-clock`` and ``make runs-shifter`` run the
 benches through ``signoff sim`` on one core and keep each run's deck and log
 under ``build/runs/``. ``make runs`` makes every recorded run. A target fails
 when signoff reports an error or when a run's log lacks one of its figures.
+Each whole-macro run is stamped with the commit it starts at, and its figures
+go into ``doc/runs.json`` (written by ``python3 -m isecop.runs``), from which
+the datasheet takes them.
 
 The decks hold the blocks at their top level as the macro bench does, so the
 discharged hold nodes are set by their schematic names and signoff renames

@@ -13,7 +13,7 @@ import numpy
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from isecop import ngspice  # noqa: E402
+from isecop import ngspice, runs  # noqa: E402
 
 CONFIG = "tb/curves.toml"
 CORNER = "tt"
@@ -200,14 +200,6 @@ def plot_refresh(columns, path):
     save(figure, path)
 
 
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                            text=True)
-    if result.returncode != 0:
-        raise CurveError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip()
-
-
 def store(name, entry):
     record = json.loads(RECORD.read_text()) if RECORD.is_file() else {}
     record.update({"generator": GENERATOR, "config": CONFIG, "corner": CORNER})
@@ -225,9 +217,10 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown curve {', '.join(unknown)}")
 
-    commit = git("rev-parse", "--short=7", "HEAD")
-    changed = bool(git("status", "--porcelain", "--untracked-files=no", "--",
-                       "spice", "tb", "rtl", "layout", "isecop"))
+    try:
+        commit, changed = runs.current_commit()
+    except runs.RunsError as error:
+        parser.error(str(error))
 
     try:
         for name in arguments.names:

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from isecop import ngspice, tools
+from isecop import runs as run_records
 
 GENERATOR = "python3 -m isecop.datasheet"
 OUTPUT = Path("doc/datasheet.rst")
@@ -454,11 +455,11 @@ def rtl_ports(path):
 
 # recorded runs
 
-def recorded_run(build, name, bench, names):
-    logs = sorted((Path(build) / "runs" / name / "spec" / bench).glob("*/run.log"))
-    if len(logs) != 1:
-        raise DatasheetError(f"build/runs/{name}: {len(logs)} run logs, expected one (make runs)")
-    return read_figures(logs[0], names)
+def recorded(path, name, names):
+    try:
+        return run_records.recorded(path, name, names)
+    except run_records.RunsError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def recorded_section(runs_text, title):
@@ -475,12 +476,7 @@ def check_recorded(section, title, name, shown):
     for text in shown:
         if text not in section:
             raise DatasheetError(f"the recorded runs' section {title!r} does not give {text} "
-                                 f"as build/runs/{name} does, so one of them is stale")
-
-
-def recorded_commit(section):
-    found = set(re.findall(r"\bcommit ([0-9a-f]{7,40})\b", section))
-    return found.pop() if len(found) == 1 else None
+                                 f"as doc/runs.json does, so one of them is stale")
 
 
 # writing
@@ -736,7 +732,7 @@ CURVE_CAPTIONS = [
 # gathering
 
 def gather(root=".", build="build", pending_path="signoff/pending", runs_path="doc/runs.rst",
-           curves_path="doc/curves.json", rtl="rtl/sequencer.sv"):
+           records_path="doc/runs.json", curves_path="doc/curves.json", rtl="rtl/sequencer.sv"):
     root = Path(root)
     build = Path(build)
     pending = pending_keys(root / pending_path)
@@ -791,20 +787,19 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
     runs_text = need(root / runs_path).read_text()
     title = "Test mode with CLK running"
     section = recorded_section(runs_text, title)
-    figures = recorded_run(build, "test_running", "test_mode",
-                           ["test_start_edges", "test_end_edges", "test_reading_error_pct"])
+    commit, figures = recorded(root / records_path, "test_running",
+                               ["test_start_edges", "test_end_edges", "test_reading_error_pct"])
     check_recorded(section, title, "test_running", [number(figures["test_reading_error_pct"]) + " %"])
-    commit = re.search(r"test-mode runs[^.]*?commit ([0-9a-f]{7,40})", runs_text)
-    data["test_mode"] = {"name": "test_running", "commit": commit_text(commit and commit.group(1)),
+    data["test_mode"] = {"name": "test_running", "commit": f"commit {commit}",
                          **{key: number(value) for key, value in figures.items()}}
 
     title = "CLK stopped at ff"
     section = recorded_section(runs_text, title)
-    figures = recorded_run(build, "clock_stop_ff", "clock_stop",
-                           ["gap_us", "droop_rate_pct_per_ms", "hold_droop_mv_per_ms", "gap_limit_us",
-                            "gap_limit_extrapolated"])
+    commit, figures = recorded(root / records_path, "clock_stop_ff",
+                               ["gap_us", "droop_rate_pct_per_ms", "hold_droop_mv_per_ms",
+                                "gap_limit_us", "gap_limit_extrapolated"])
     check_recorded(section, title, "clock_stop_ff", [number(figures["droop_rate_pct_per_ms"]) + " %/ms"])
-    data["droop"] = {"name": "clock_stop_ff", "commit": commit_text(recorded_commit(section)),
+    data["droop"] = {"name": "clock_stop_ff", "commit": f"commit {commit}",
                      "gap_ms": number(figures["gap_us"] / 1000),
                      "droop_rate_pct_per_ms": number(figures["droop_rate_pct_per_ms"]),
                      "hold_droop_mv_per_ms": number(figures["hold_droop_mv_per_ms"]),
@@ -814,10 +809,6 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
     data["rating"] = rating(isecop)
     data["curves"] = curves(root / curves_path, root)
     return data
-
-
-def commit_text(commit):
-    return f"commit {commit}" if commit else "commit not recorded"
 
 
 def crossed_rows(run, root="."):

@@ -201,7 +201,7 @@ macro:
 
 ```
 make sim      # whole macro at tt; also make sim CORNER=ss T=-40 VDD=2.7
-make test     # pytest, then signoff run on every configuration, then the pending list
+make test     # pytest, signoff run on every configuration, the datasheet generator, the pending list
 ```
 
 Both build a Python environment in `build/venv` from `requirements.txt`
@@ -218,15 +218,15 @@ the layout.
 | `make tables L=1.0` | gm/ID, current density, fT, switch and delay tables in `build/tables/` |
 | `make sim CORNER=ss T=-40 VDD=2.7` | the macro bench, the bank extracted and the sequencer co-simulated |
 | `make trim SEED=7` | the production trim on the master path at 27 C and 3.3 V |
-| `make test` | pytest, `signoff run`, `signoff/pending` |
+| `make test` | pytest, `signoff run` on every configuration, the datasheet generator on that run (into `build/datasheet.rst`), `signoff/pending` |
 | `make runs-ramp` | VDDA ramps of 1 us and 10 ms at ss and ff on the startup bench, recorded in `doc/runs.rst` |
 | `make runs-test`, `make runs-clock`, `make runs-shifter` | whole-macro runs on the extracted bank (TEST_EN toggled mid-slot with CLK running and stopped, CLK stopped for 1 ms at ff, one level shifter slowed by a patch on a copy), recorded in `doc/runs.rst` |
-| `make runs` | every recorded run |
+| `make runs` | every recorded run, each whole-macro run's figures and start commit entered in `doc/runs.json` |
 | `make layout` | draws the copier bank and runs DRC, LVS and extraction on it (`signoff run signoff/copier_bank.toml --only drc,lvs,pex -v`) |
 | `make doc/copier_bank_layout.png` | the picture of the drawn bank |
 | `make flow` | the sequencer through the stock OpenROAD flow in `build/flow` |
 | `make curves` | the datasheet's curves at tt in `doc/` (master against temperature, VDDA and trim code, start-up, a refresh round on the extracted bank), through `tb/curves.toml`, recorded in `doc/curves.json` |
-| `make datasheet` | `doc/datasheet.rst` from the last `signoff run` of each configuration, the recorded runs and `doc/curves.json`; it fails when a file or figure is missing |
+| `make datasheet` | `doc/datasheet.rst` from the last `make signoff` (or `make test`), the recorded runs of `doc/runs.json` and the curves of `doc/curves.json`; it fails when a file or figure is missing |
 | `make model` | compiles the model in Icarus and runs the model bench at tt |
 
 ## Layout
