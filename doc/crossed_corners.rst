@@ -271,6 +271,10 @@ with steps of up to 1 us, the transient part fell at five crossings
 fs_m40c_2v7 from 0.091 to 0.055 %, ss_rc_bcs from 0.065 to 0.053 % and
 ff_rc_wcs from 0.087 to 0.079 %) and moved by at most 0.002 percentage points
 at the other five.
+These runs were made before RST_N was released through its synchroniser,
+which moves the macro's schedule 20 us later. The macro runs at tt, ss and ff
+of signoff gave the same figures after that change, and the crossings were not
+remade.
 Two block benches stopped with timestep too small
 and gave no figure until their numerics were changed:
 
