@@ -113,6 +113,7 @@ def test_missing_model_parameter_fails(project, monkeypatch):
         logic.bench(project)
 
 
-def test_missing_model_file_fails(project, monkeypatch, capsys):
+def test_missing_model_file_fails(project, monkeypatch):
     monkeypatch.setattr(logic, "MODEL", (project / "isecop.sv",))
-    assert "isecop.sv is missing" in refused(capsys)
+    with pytest.raises(logic.LogicError, match="isecop.sv is missing"):
+        logic.bench(project)
