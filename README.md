@@ -191,8 +191,9 @@ glitch.
 | model_trim (`isecop/model_trim.py`) | the master path's block benches; 12 seeded mismatch runs of the master path for the spread of the unit leg, the reference and the mirror; 200 seeded draws on the model, each put through `isecop.trim.trim` unchanged, reading the model's TEST current | yield_pct, and every miss with its seed, code and error |
 
 The copy run stands in for the whole macro because one macro run costs 6 to 7
-minutes of CPU, while the model bench takes 63 to 93 s a corner and model_trim
-about 55 s. `make model` builds the model and runs the model bench at tt.
+minutes of CPU. In the signoff run at 5815215 the model bench took 66 to 71 s a
+corner (57 to 64 s of it ngspice analysis, the cell bench and the copy run) and
+model_trim 47 to 52 s. `make model` builds the model and runs the model bench at tt.
 
 ## Set-up
 
