@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -38,7 +37,6 @@ IDEAL_MODEL = {
 NETLIST = Path("build/sequencer/sequencer.v")
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
 VIEWS = ("rtl", "netlist")
-TOOLS = ("iverilog", "vvp")
 RESULT = re.compile(r"unknown outputs: (\d+) in reset, (\d+) after release")
 BENCH_RESULT = re.compile(r"logic bench: (\d+) checks, (\d+) failures")
 
@@ -118,9 +116,6 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     total = 0
     try:
-        for tool in TOOLS:
-            if shutil.which(tool) is None:
-                raise LogicError(f"{tool} is not on PATH")
         for view in VIEWS:
             in_reset, after_release = simulate(view, folder)
             print(f"{view}: {in_reset} unknown outputs in reset, {after_release} after release",

@@ -506,7 +506,7 @@ def model_copy_error(record):
 # command bench
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    names = ("SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise ModelError(f"{', '.join(missing)} not set")
@@ -516,17 +516,11 @@ def environment():
         load_v = float(os.environ.get("SIGNOFF_VLOAD", DEFAULT_LOAD_V))
     except ValueError as error:
         raise ModelError(f"corner setting is not a number: {error}") from None
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), temp_c, vdda_v, load_v)
+    return (*ngspice.bench_environment(), temp_c, vdda_v, load_v)
 
 
 def bench():
     header, netlist, folder, temp_c, vdda_v, load_v = environment()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ModelError(f"missing file {path}")
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_spiceinit(folder)
 
     # model parameters from block benches at this corner
     master = model_trim.block_run(header.read_text(), netlist, folder, "master_path", True)

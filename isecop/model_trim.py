@@ -303,23 +303,11 @@ def master_parameters(header_text, netlist, folder):
 
 
 def bench():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise ModelError(f"missing file {path}")
     # the block runs and the model sit at the trim point, so another corner point is refused
     for name, value in (("SIGNOFF_TEMP", TRIM_TEMP_C), ("SIGNOFF_VDD", TRIM_VDDA_V)):
         if name in os.environ and float(os.environ[name]) != value:
             raise ModelError(f"{name} is {os.environ[name]}, but the trim runs at {value}")
-
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_spiceinit(folder)
+    header, netlist, folder = ngspice.bench_environment()
 
     nominal, spread = master_parameters(header.read_text(), netlist, folder)
     for name, value in nominal.items():

@@ -40,6 +40,22 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+# the header, netlist and run folder that signoff gives a command bench
+def bench_environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set")
+    header, netlist = (Path(os.environ[name]).resolve() for name in names[:2])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"missing file {path}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    return header, netlist, folder
+
+
 def header(process, vdd, temp, res="typ", cap="typ", seed=None):
     models = kit_root() / "models"
     suffix = "_mismatch" if seed is not None else ""

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -178,15 +177,8 @@ class SpiceReader:
 # command line
 
 def bench():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise TrimError(f"{', '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_spiceinit(folder)
-
-    reader = SpiceReader(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    header, netlist, folder = ngspice.bench_environment()
+    reader = SpiceReader(header, netlist, folder)
     result = trim(reader)
     print(f"untrimmed_error_pct = {result.untrimmed_error_pct:.4f}")
     print(f"trimmed_error_pct = {result.trimmed_error_pct:.4f}")

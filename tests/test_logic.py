@@ -51,7 +51,7 @@ def test_rtl_has_no_unknown_outputs(project):
 
 def test_missing_simulator_fails(project, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(project))
-    assert "iverilog is not on PATH" in refused(capsys)
+    assert "iverilog is not installed" in refused(capsys)
 
 
 def test_missing_netlist_fails(project, monkeypatch, capsys):

@@ -2,31 +2,13 @@
 import numpy as np
 import pytest
 
-from isecop import model
+from isecop import logic, model
 
-MASTER_PARAMETERS = {
-    "reference_unit_ua": 1 / 70,
-    "reference_temp_linear_per_k": 0.0,
-    "reference_temp_square_per_k2": 0.0,
-    "reference_supply_per_v": 0.0,
-    "trim_dac_base_units": 56.0,
-    "trim_dac_leg4_units": 16.0,
-    "trim_dac_leg3_units": 8.0,
-    "trim_dac_leg2_units": 4.0,
-    "trim_dac_leg1_units": 2.0,
-    "trim_dac_leg0_units": 1.0,
-    "master_mirror_ratio": 1.0,
-}
-
-IDEAL_CELL = {
-    "memory_cell_injection": 0.0,
-    "memory_cell_first_injection": 0.0,
-    "memory_cell_twin_kick": 0.0,
-    "memory_cell_conductance_per_v": 0.0,
-    "memory_cell_bus_v": 1.0,
-    "memory_cell_droop_ua_per_us": 0.0,
-    "memory_cell_glitch_fc": 0.0,
-}
+# the logic bench's model without copy errors
+MASTER_PARAMETERS = {name: float(value) for name, value in logic.IDEAL_MODEL.items()
+                     if not name.startswith("memory_cell_")}
+IDEAL_CELL = {name: float(value) for name, value in logic.IDEAL_MODEL.items()
+              if name.startswith("memory_cell_")}
 
 
 def macro_record(errors, master_ua=1.0):
@@ -229,7 +211,7 @@ def test_twin_kick_acts_in_the_last_slot(tmp_path):
 
 def test_model_conductance_glitch_and_droop(tmp_path):
     cell = {**IDEAL_CELL, "memory_cell_conductance_per_v": -0.002, "memory_cell_glitch_fc": 40.0,
-            "memory_cell_droop_ua_per_us": 1e-5}
+            "memory_cell_droop_ua_per_us": 1e-5, "memory_cell_bus_v": 1.0}
     record = model.model_record(tmp_path, {**MASTER_PARAMETERS, **IDEAL_CELL, **cell}, 27.0, 3.3, 1.5)
     # -0.1 % from 0.5 V above BUS, +0.1 % from 40 fC over 40 us, -0.02 % from 20 us of mean hold
     assert model.model_copy_error(record) == pytest.approx(0.02, abs=1e-3)

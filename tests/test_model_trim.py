@@ -4,23 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from isecop import model_trim, ngspice, trim
+from isecop import logic, model_trim, ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 
-IDEAL = {
-    "reference_unit_ua": 1 / 70,
-    "trim_dac_base_units": 56.0,
-    "trim_dac_leg4_units": 16.0,
-    "trim_dac_leg3_units": 8.0,
-    "trim_dac_leg2_units": 4.0,
-    "trim_dac_leg1_units": 2.0,
-    "trim_dac_leg0_units": 1.0,
-    "master_mirror_ratio": 1.0,
-    "reference_temp_linear_per_k": 0.0,
-    "reference_temp_square_per_k2": 0.0,
-    "reference_supply_per_v": 0.0,
-}
+IDEAL = {name: float(value) for name, value in logic.IDEAL_MODEL.items()
+         if not name.startswith("memory_cell_")}
 SPREAD = model_trim.Spread(unit_sigma=0.005, reference_sigma=0.02, ratio_sigma=0.01)
 
 
