@@ -43,7 +43,9 @@ build/sequencer/sequencer.vvp: build/sequencer/sequencer.spice tb/sequencer_cosi
 		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v > build/sequencer/iverilog.log 2>&1 \
 		|| { cat build/sequencer/iverilog.log; exit 1; }
 
-sim: sequencer
+sim: env sequencer build/layout/copier_bank.gds
+	@echo "make sim: tb/macro.sp at $(CORNER)$(if $(T), $(T) C)$(if $(VDD), $(VDD) V), reset and two refresh rounds with every"
+	@echo "analog block as transistors, one ngspice thread; about 5 to 8 minutes, printed when it ends"
 	signoff sim signoff/isecop.toml macro --corner $(CORNER) --samples 0 $(SIM_AT)
 
 trim: env
@@ -152,6 +154,7 @@ curves: sequencer build/layout/copier_bank.gds
 layout: env
 	$(PYTHON) layout/copier_bank.py
 	signoff run signoff/copier_bank.toml --only drc,lvs,pex -v
+	$(PYTHON) -m isecop.coupling
 
 build/layout/copier_bank.gds: layout/copier_bank.py $(VENV)/installed
 	$(PYTHON) layout/copier_bank.py

@@ -50,14 +50,16 @@ NTAP_X = 41.0
 WELL_SPAN = (24.3, 43.0)
 
 # horizontal metal3 tracks; local ones stay inside a cell, and G stays away from X and BUS
-TRACKS = {"G": 9.5, "D": 10.3, "X": 11.1, "R": 11.9, "BUS": 12.7,
-          "OUT0": 14.3, "OUT1": 15.1, "OUT2": 15.9, "OUT3": 16.7,
-          "VBP": 17.5, "VDDA": 18.5, "VSS": 20.2}
-# BUS falls by up to 1 V when a cell starts to sample, and beside OUT0 it put
-# 38 fF on that output, so a VSS track runs between them
-SHIELD_Y = 13.5
+TRACKS = {"G": 9.5, "D": 10.3, "X": 11.1, "R": 11.9, "BUS": 13.5,
+          "OUT0": 15.1, "OUT1": 16.7, "OUT2": 18.3, "OUT3": 19.9,
+          "VBP": 21.5, "VDDA": 22.5, "VSS": 24.2}
+# A VSS track runs between BUS, each output and VBP. Side by side at 0.8 um
+# pitch two of them shared 38 fF along the bank, enough for a 1 V/us step on
+# one output to take 3.8 % from its neighbour, and for VBP to carry VDDA
+# ripple into OUT3.
+SHIELDS = [12.7, 14.3, 15.9, 17.5, 19.1, 20.7]
 WIDE = {"VDDA": 1.0, "VSS": 1.0}
-CAP_Y = 21.8
+CAP_Y = 25.8
 HOLD_X, LOOP_X = 1.2, 48.6
 HOLD_TAP, LOOP_TAP = 7.5, 52.6
 
@@ -116,7 +118,7 @@ def main():
             vertical(x, y, 0.15)
             phase_x[net] = x
         elif net == "OUT":
-            vertical(x, y, TRACKS["OUT3"])
+            vertical(x, y, max(TRACKS[f"OUT{index}"] for index in range(4)))
             out_x.append(x)
         else:
             vertical(x, y, TRACKS[net])
@@ -160,7 +162,8 @@ def main():
     for index in range(28):
         square(cell, CONT, 1.0 + 2.0 * index, 1.55, 0.16)
     terminal("VSS", 0.6, 1.55)
-    square(cell, V2, 0.6, SHIELD_Y, 0.19)
+    for y in SHIELDS:
+        square(cell, V2, 0.6, y, 0.19)
 
     # local tracks
     for net, xs in track_ends.items():
@@ -204,7 +207,8 @@ def main():
         box(top, M3, 0, y - half, length, y + half)
         box(top, (30, 2), 0, y - half, 1.0, y + half)
         top.add(gdstk.Label(net, (0.5, y), layer=30, texttype=2))
-    box(top, M3, 0, SHIELD_Y - 0.15, length, SHIELD_Y + 0.15)
+    for y in SHIELDS:
+        box(top, M3, 0, y - 0.15, length, y + 0.15)
     y = TRACKS["VSS"]
     box(top, M4, 0, y - 0.5, length, y + 0.5)
     box(top, M5, 0, y - 0.5, length, CAP_Y - 0.5)
