@@ -14,7 +14,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter model datasheet datasheet-check curves layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power model datasheet datasheet-check curves layout clean
 
 all: sequencer
 
@@ -94,7 +94,7 @@ SHIFTER_COPY := build/runs/shifter_copy
 SHIFTER_FIGURES := copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_gap_max_ns bus_closings \
 	bus_overlap_count gate_order_violations
 
-runs: runs-ramp runs-test runs-clock runs-shifter
+runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power
 
 runs-test: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp test_running
@@ -111,6 +111,28 @@ runs-clock: sequencer build/layout/copier_bank.gds
 	$(RUNS_SIM) clock_stop --corner ff --at gap=1m --out build/runs/clock_stop_ff
 	$(RUNS_RECORD) record clock_stop_ff clock_stop gap_us droop_pct droop_rate_pct_per_ms \
 	  hold_droop_mv_per_ms gap_limit_us gap_limit_extrapolated
+
+# CLK at 200 and 50 kHz, the ends of the range that the datasheet gives
+RATE_FIGURES := clock_khz copy_error_round1_pct copy_error_round2_pct valid_after_reset_us
+
+runs-rate: sequencer build/layout/copier_bank.gds
+	$(RUNS_RECORD) stamp clock_200k_tt
+	$(RUNS_SIM) clock_rate --corner tt --at period=5u --out build/runs/clock_200k_tt
+	$(RUNS_RECORD) record clock_200k_tt clock_rate $(RATE_FIGURES)
+	$(RUNS_RECORD) stamp clock_200k_ss
+	$(RUNS_SIM) clock_rate --corner ss --at period=5u --out build/runs/clock_200k_ss
+	$(RUNS_RECORD) record clock_200k_ss clock_rate $(RATE_FIGURES)
+	$(RUNS_RECORD) stamp clock_50k_ff
+	$(RUNS_SIM) clock_rate --corner ff --at period=20u --out build/runs/clock_50k_ff
+	$(RUNS_RECORD) record clock_50k_ff clock_rate $(RATE_FIGURES)
+
+# VDDA ramped under loads that already stand at 1.5 V
+runs-power: sequencer build/layout/copier_bank.gds
+	for corner in tt ss ff; do \
+	  $(RUNS_RECORD) stamp power_up_$$corner && \
+	  $(RUNS_SIM) power_up --corner $$corner --out build/runs/power_up_$$corner && \
+	  $(RUNS_RECORD) record power_up_$$corner power_up power_up_sink_peak_ua power_up_sink_clear_vdda_v \
+	  || exit 1; done
 
 # The slowed shifter is a patch on a copy of the project, never on this tree.
 runs-shifter: sequencer build/layout/copier_bank.gds
