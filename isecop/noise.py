@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from isecop import ngspice
 
 CELLS_LINE = ".include cells.spice"
@@ -20,6 +22,55 @@ VTEST TEST 0 DC 1.0 AC 1
 VOUT OUT 0 {vload}
 XWBUS BUS 0 cparasitic c=100f
 """
+
+# The bank's bench holds no master path, so its sampling cell is fed as in that
+# bench, and the master's own noise enters from the table below.
+BANK_FIXTURE = """
+* sampling cell fed from the bank bench's master source
+Xcell VDDA 0 VBP BUS OUT VDDA 0 VDDA 0 0 VDDA memory_cell
+VDDA VDDA 0 {vdd}
+IBP VBP 0 1u
+XMBP VBP VBP VDDA VDDA sg13_hv_pmos w=70u l=70u ng=70
+XWVBP VBP 0 cparasitic c=50f
+IMASTER VDDA BUS DC {imaster} AC 1
+RMASTER VDDA BUS {rbus}
+XCMASTER BUS 0 cparasitic c={cbus}
+VOUT OUT 0 {vload}
+XWBUS BUS 0 cparasitic c=100f
+"""
+
+TRANSFER = "transfer.txt"
+
+BANK_CONTROL = f"""
+.control
+noise v(Xcell.G) IMASTER dec 20 1 10g 1
+print all
+setplot noise1
+let transfer = (onoise_spectrum / inoise_spectrum)^2
+set wr_vecnames
+wrdata {TRANSFER} transfer
+op
+let gmid = @n.xcell.xcore.xmm.nsg13_hv_nmos[gm] / @n.xcell.xcore.xmm.nsg13_hv_nmos[ids]
+let cell_ua = @n.xcell.xcore.xmm.nsg13_hv_nmos[ids] * 1e6
+echo "memory_gmid = $&gmid"
+echo "memory_ua = $&cell_ua"
+.endc
+.end
+"""
+
+# Short-circuit current noise of the master at BUS, A^2/Hz at code 14, from
+# .noise of reference, trim DAC and master_mirror.spice (keeper taken out) with
+# BUS held at 1.01 V through a noiseless 100 kOhm. The master at code 14 is the
+# first value, in uA; the spectrum is scaled to the cell's current, so the
+# master keeps its relative noise.
+MASTER_NOISE = {
+    "tt": (0.994157, ((1, 9.882514e-21), (10, 9.620672e-22), (100, 9.560250e-23), (1e3, 1.074104e-23),
+                      (1e4, 1.982078e-24), (1e5, 6.938718e-25), (1e6, 6.255656e-25), (1e7, 1.578934e-25))),
+    "ss": (0.723667, ((1, 6.551724e-21), (10, 6.387521e-22), (100, 6.362234e-23), (1e3, 7.235130e-24),
+                      (1e4, 1.372414e-24), (1e5, 4.881692e-25), (1e6, 4.448626e-25), (1e7, 1.123020e-25))),
+    "ff": (1.30332, ((1, 1.347204e-20), (10, 1.308198e-21), (100, 1.296729e-22), (1e3, 1.446605e-23),
+                     (1e4, 2.627374e-24), (1e5, 9.045110e-25), (1e6, 8.101905e-25), (1e7, 2.054166e-25))),
+}
 
 CONTROL = """
 .control
@@ -41,14 +92,14 @@ RESISTOR = "n.xref.xrs.nr1"
 PART_LINE = re.compile(r"^onoise_total_(\S.*?)\s*=\s*(\S+)\s*$")
 
 
-def noise_deck(run_deck):
+def noise_deck(run_deck, fixture=FIXTURE, control=CONTROL):
     lines = run_deck.splitlines()
     if CELLS_LINE not in lines:
         raise ValueError(f"no '{CELLS_LINE}' line in the run deck")
     header = lines[:lines.index(CELLS_LINE) + 1]
     params = [line for line in lines[lines.index(CELLS_LINE):] if line.startswith(".param")]
     return "\n".join(["* sampled noise of a memory cell"] + header[1:] + [".param vload=1.5"]
-                     + params + [FIXTURE, CONTROL])
+                     + params + [fixture, control])
 
 
 def cell_includes(cells_text, memory_cell=MEMORY_CELL):
@@ -99,8 +150,65 @@ def copy_error(transient_pct, noise_pct):
     return transient_pct + noise_pct
 
 
+def read_transfer(text):
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != ["frequency", "transfer"]:
+        raise ValueError("the transfer record has no 'frequency transfer' header")
+    try:
+        rows = [(float(frequency), float(gain)) for frequency, gain in lines[1:]]
+    except ValueError:
+        raise ValueError("garbled line in the transfer record") from None
+    if len(rows) < 2:
+        raise ValueError("the transfer record holds fewer than two frequencies")
+    frequencies, gains = (np.array(column) for column in zip(*rows))
+    if not (np.all(np.isfinite(gains)) and np.all(gains >= 0)):
+        raise ValueError("the transfer is not a squared magnitude")
+    if not np.all(np.diff(frequencies) > 0):
+        raise ValueError("the transfer's frequencies do not rise")
+    return frequencies, gains
+
+
+def master_spectrum(corner, frequencies, master_ua, table=MASTER_NOISE):
+    if corner not in table:
+        raise ValueError(f"no master noise for the corner {corner}")
+    measured_ua, points = table[corner]
+    known, density = (np.log10(np.array(column, dtype=float)) for column in zip(*points))
+    # log-log between the table's points, flat beyond its ends
+    spectrum = 10 ** np.interp(np.log10(frequencies), known, density)
+    return spectrum * (master_ua / measured_ua) ** 2
+
+
+def master_gate_noise(frequencies, gains, spectrum):
+    # volts rms on the gate from the master's current noise at BUS
+    return math.sqrt(np.trapezoid(spectrum * gains, frequencies))
+
+
+def bank_main(folder):
+    transient = ngspice.figures((folder / "run.log").read_text(errors="replace"),
+                                ["copy_error_transient_pct"])["copy_error_transient_pct"]
+    deck = noise_deck((folder / "run.sp").read_text(), BANK_FIXTURE, BANK_CONTROL)
+    cells = folder / "cells.spice"
+    includes = [f".include {cells}"] + cell_includes(cells.read_text())
+    deck = deck.replace(CELLS_LINE, "\n".join(includes))
+    noise_folder = folder / "noise"
+    log = ngspice.run(deck, noise_folder, "noise")
+    values = ngspice.figures(log, ["onoise_total", "memory_gmid", "memory_ua"])
+    frequencies, gains = read_transfer((noise_folder / TRANSFER).read_text())
+    spectrum = master_spectrum(os.environ["SIGNOFF_CORNER"], frequencies, values["memory_ua"])
+    master = master_gate_noise(frequencies, gains, spectrum)
+    cell, gmid = values["onoise_total"], values["memory_gmid"]
+    noise = gate_to_percent(math.hypot(cell, master), gmid)
+
+    print(f"noise_cell_pct = {gate_to_percent(cell, gmid):.6g}")
+    print(f"noise_master_pct = {gate_to_percent(master, gmid):.6g}")
+    print(f"copy_error_noise_estimate_pct = {noise:.6g}")
+    print(f"copy_error_pct = {copy_error(transient, noise):.6g}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    if sys.argv[1:] == ["bank"]:
+        return bank_main(folder)
     transient = ngspice.figures((folder / "run.log").read_text(errors="replace"),
                                 ["copy_error_transient_pct"])["copy_error_transient_pct"]
     deck = noise_deck((folder / "run.sp").read_text())
