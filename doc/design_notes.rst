@@ -359,3 +359,24 @@ These were seen while the blocks were built and are not yet fixed:
   them some runs stopped with "timestep too small" or left a flop in the wrong
   state. The macro bench no longer simulates them, and the sequencer's own
   bench keeps the forced time points.
+
+Master path in the drawn bank's noise estimate
+----------------------------------------------
+
+The first run of the bank's own bench (``tb/bank.sp``) with the macro's noise
+step stopped with "unknown subckt" at the reference. That step builds its
+sampling cell with reference, trim DAC and master mirror as transistors, and
+signoff gives a step only the cells that its bench holds, here the extracted
+bank. Reading those blocks from their schematics inside the step would put
+undrawn blocks into the figure of a kind analog row, where every block must be
+drawn, so it was not done.
+
+The bank's step (``python3 -m isecop.noise bank``) feeds the sampling cell from
+the bench's own master source and output impedance, and takes the master's
+noise from a table in ``isecop/noise.py``. The table is the short-circuit
+current noise at BUS from ``.noise`` of the master path at code 14 at each
+corner, with BUS held at 1.01 V through a noiseless 100 kOhm, scaled to the
+cell's current. ngspice gives the transfer from BUS current to the hold node in
+the same noise run. At tt the estimate is 0.192 % (0.064 % from the cell, 0.181
+% from the master), against 0.188 % from the macro bench with the master path
+as transistors.

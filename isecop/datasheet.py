@@ -588,8 +588,8 @@ def render(data):
     add(*list_table(header, data["characteristics"], widths))
     bank = runs["copier_bank"]
     par(f"The drawn bank's configuration (``signoff/copier_bank.toml``, {commits['copier_bank']},",
-        f"verdict {bank.report['verdict']}) runs the macro bench on the extracted bank without",
-        "mismatch.")
+        f"verdict {bank.report['verdict']}) runs a bench of the extracted bank alone, fed through",
+        "sources at its ports, without mismatch.")
     add(*list_table(header, data["bank"], widths))
 
     heading("Refresh timing and logic", "-")

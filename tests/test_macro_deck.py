@@ -48,3 +48,11 @@ def test_a_changed_node_is_seen():
     deck = deck_instances()
     deck["xmir"] = [node.replace("PARK", "VSS") for node in deck["xmir"]]
     assert deck["xmir"] != top["xmir"]
+
+
+def test_bank_bench_holds_the_bank_alone_on_one_line():
+    text = (ROOT / "tb/bank.sp").read_text()
+    assert set(instances(text, {})) & {"xref", "xdac", "xmir", "xpg"} == set()
+    bank = [line for line in text.splitlines() if line.startswith("Xbank ")]
+    assert len(bank) == 1
+    assert bank[0].split()[1:] == top_instances()["xbank"]

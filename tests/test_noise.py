@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from isecop.noise import cell_includes, copy_error, gate_to_percent, noise_deck, noise_parts, resistor_noise
+from isecop.noise import (BANK_CONTROL, BANK_FIXTURE, cell_includes, copy_error, gate_to_percent, master_gate_noise, master_spectrum,
+                          noise_deck, noise_parts, read_transfer, resistor_noise)
 
 RUN_DECK = """* run at tt
 .lib /kit/cornerMOShv.lib mos_tt_mismatch
@@ -105,3 +107,55 @@ def test_schematic_run_keeps_its_own_memory_cell(tmp_path):
 def test_missing_memory_cell_file_fails(tmp_path):
     with pytest.raises(ValueError):
         cell_includes(".subckt copier_bank VDDA VSS\n.ends\n", tmp_path / "absent.spice")
+
+
+TRANSFER = """ frequency       transfer
+ 1.0e+00  4.0e+10
+ 1.0e+01  4.0e+10
+ 1.0e+02  4.0e+10
+"""
+
+
+def test_transfer_record_is_read():
+    frequencies, gains = read_transfer(TRANSFER)
+    assert list(frequencies) == [1.0, 10.0, 100.0]
+    assert list(gains) == [4e10] * 3
+
+
+def test_garbled_or_empty_transfer_fails():
+    with pytest.raises(ValueError, match="garbled"):
+        read_transfer(TRANSFER.replace("4.0e+10\n 1.0e+02", "4.0e+10V\n 1.0e+02"))
+    with pytest.raises(ValueError, match="header"):
+        read_transfer("")
+    with pytest.raises(ValueError, match="squared magnitude"):
+        read_transfer(TRANSFER.replace(" 1.0e+01  4.0e+10", " 1.0e+01  nan"))
+    with pytest.raises(ValueError, match="rise"):
+        read_transfer(TRANSFER.replace(" 1.0e+02", " 5.0e+00"))
+
+
+TABLE = {"tt": (1.0, ((1, 1e-20), (100, 1e-24), (1e4, 1e-24)))}
+
+
+def test_master_spectrum_between_and_beyond_its_points():
+    spectrum = master_spectrum("tt", np.array([0.5, 10, 100, 1e3, 1e6]), 1.0, TABLE)
+    assert spectrum == pytest.approx([1e-20, 1e-22, 1e-24, 1e-24, 1e-24], rel=1e-9)
+    assert master_spectrum("tt", np.array([100.0]), 2.0, TABLE)[0] == pytest.approx(4e-24, rel=1e-9)
+
+
+def test_unknown_corner_has_no_master_noise():
+    with pytest.raises(ValueError, match="corner"):
+        master_spectrum("sf", np.array([1.0, 10.0]), 1.0, TABLE)
+
+
+def test_master_gate_noise_integrates_the_band():
+    # 1e-24 A^2/Hz through 2e5 V/A over 1 MHz
+    frequencies = np.array([0.0, 1e6])
+    volts = master_gate_noise(frequencies, np.array([4e10, 4e10]), np.array([1e-24, 1e-24]))
+    assert volts == pytest.approx(2e-4, rel=1e-9)
+
+
+def test_bank_deck_feeds_the_cell_from_the_bench_source():
+    deck = noise_deck(RUN_DECK, BANK_FIXTURE, BANK_CONTROL)
+    assert "Xref" not in deck and "Xmir" not in deck
+    assert "noise v(Xcell.G) IMASTER" in deck
+    assert "wrdata transfer.txt transfer" in deck

@@ -73,7 +73,7 @@ that resistor.
 | function_typical, copy_error_pct | at most 1.5 % | 0.260 (0.072 transient + 0.188 noise estimate) | | |
 | function_corners, copy_error_pct | at most 1.5 % | 0.260 | 0.242 | 0.264 |
 | copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.269 to 0.304 | 0.254 to 0.328 | 0.247 to 0.303 |
-| drawn_copy_accuracy (`signoff/copier_bank.toml`), vload 1.0 and 2.0 V | at most 1.5 % | 0.269 to 0.295 | 0.259 to 0.292 | 0.246 to 0.293 |
+| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.295 to 0.361 | 0.292 to 0.377 | 0.301 to 0.349 |
 | supply_current | at most 15 uA | 7.01 | | |
 | handover_glitch (stretch) | at most 50 fC | 11.1 | 11.8 | 11.4 |
 | trimmed_master, 10 seeds | at most 3 % | 0.14 to 0.77 | 0.01 to 0.64 | 0.02 to 0.78 |
@@ -107,18 +107,46 @@ unity-gain frequency is within 4 % of gm/C of the memory device over the hold
 node (0.244 MHz at tt, printed as sample_unity_estimate_hz), because the
 capacitance at the cascode drain and BUS adds a little to C_H.
 
-Every figure in the table comes from `make signoff`, which ran `signoff run`
-whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
-`signoff/isecop.toml` at commit 5815215 (the isecop configuration took 32
-minutes on 8 cores, beside other runs, and passed with its four faults caught).
-Where a row has samples or loads, the range covers all its runs. The macro rows
-of both configurations simulate the bank extracted and the other blocks
-schematic; signoff labels them schematic because not every block is drawn, and
-for that reason it holds drawn_copy_accuracy open (a 'tool:' row in
-`signoff/pending`). The unity-gain frequencies of the loop rows come from
+Every figure in the table but drawn_copy_accuracy comes from `make signoff`,
+which ran `signoff run` whole on `signoff/copier_bank.toml`,
+`signoff/crossed.toml` and `signoff/isecop.toml` at commit 5815215 (the isecop
+configuration took 32 minutes on 8 cores, beside other runs, and passed with
+its four faults caught). Where a row has samples or loads, the range covers all
+its runs. The macro rows of `signoff/isecop.toml` simulate the bank extracted
+and the other blocks schematic, and signoff labels them schematic because not
+every block is drawn. The unity-gain frequencies of the loop rows come from
 `signoff sim signoff/isecop.toml loop` at each corner. The model rows give the
 model's and the transistors' copy errors in parentheses, both without the
 sampled noise.
+
+drawn_copy_accuracy is judged on `tb/bank.sp`, which holds the extracted copier
+bank alone, because a row of kind analog needs every block of its bench drawn.
+BUS is fed with 1.00 uA from a current source through the master mirror's
+output resistance and capacitance at the corner (119 GOhm and 5.44 fF at tt,
+from an `.ac` of the master path), and the mirror's bus keeper is copied at its
+sizes and driven by PARK. The 48 phase lines come from sources through 1 kOhm
+and 20 fF, with the phase generator's edge order and the macro's slot
+schedule. Each run takes the schedule twice, at both ends of the phase
+generator's rows: a BUS gap of 10 ns with no output overlap, and a BUS gap of
+100 ns with 30 ns of overlap. The loads, the counted hold intervals and the
+measurement are those of the macro bench. The noise step feeds a sampling cell
+from the same source and adds the master's current noise at BUS, taken from
+`.noise` of the master path at each corner and stated in `isecop/noise.py`.
+The figures below come from `signoff run signoff/copier_bank.toml`, which ended
+in SIGNOFF PASS. One tt run took 32 s of CPU for both timings and its noise
+step.
+
+| Corner, vload | gap 10 ns, transient | gap 100 ns, transient | glitch, 10 and 100 ns | noise estimate | copy_error_pct |
+|---|---|---|---|---|---|
+| tt, 1.0 V | 0.103 | 0.089 | 5.0 and 35.4 fC | 0.192 | 0.295 |
+| tt, 2.0 V | 0.094 | 0.169 | 18.5 and 48.5 fC | 0.192 | 0.361 |
+| ss, 1.0 V | 0.062 | 0.077 | 3.4 and 33.6 fC | 0.216 | 0.292 |
+| ss, 2.0 V | 0.088 | 0.161 | 18.9 and 48.7 fC | 0.216 | 0.377 |
+| ff, 1.0 V | 0.129 | 0.098 | 6.3 and 36.8 fC | 0.172 | 0.301 |
+| ff, 2.0 V | 0.103 | 0.177 | 19.7 and 49.7 fC | 0.172 | 0.349 |
+
+copy_error_pct adds the noise estimate to the worse of the two transient
+errors. Copy errors are in percent.
 
 The logic bench (`isecop/logic.py`) runs two Icarus testbenches. The reset
 test (`tb/sequencer_reset_tb.sv`) runs on the RTL and on its gate-level netlist
@@ -269,9 +297,9 @@ OUT0, where the two tracks side by side gave 38 fF.
 
 The figures come from `make layout`, which runs
 `signoff run signoff/copier_bank.toml --only drc,lvs,pex -v` in about 21 s.
-`signoff/copier_bank.toml` also holds drawn_copy_accuracy, the macro bench on
-the extracted bank with every other block as its schematic, at three corners
-and loads of 1.0 and 2.0 V (see Results).
+`signoff/copier_bank.toml` also holds drawn_copy_accuracy, the bench of the
+extracted bank alone (`tb/bank.sp`), at three corners and loads of 1.0 and
+2.0 V (see Results).
 
 ![copier bank](doc/copier_bank_layout.png)
 
