@@ -21,11 +21,12 @@ XMBP VBP VBP VDDA VDDA sg13_hv_pmos w=70u l=70u ng=70
 XWVBP VBP 0 cparasitic c=50f
 
 * master at BUS
-* The trim sets the master to 1.00 uA at every corner. Code 14 gives 0.994 uA
-* at tt in an operating point of reference, trim DAC and master_mirror.spice
-* into one sampling cell (BUS at 1.011 V). The output resistance and
-* capacitance at BUS are from an .ac of the same master path with BUS held at
-* that voltage and the keeper taken out, read at 1 kHz and 1 MHz:
+* 1.00 uA is the trim target, which code 14 gives at tt (0.994 uA in an
+* operating point of reference, trim DAC and master_mirror.spice into one
+* sampling cell, BUS at 1.011 V). The same point gives 0.724 uA at ss and
+* 1.303 uA at ff, whose temperatures are not the trim's 27 C. The output
+* resistance and capacitance at BUS come from an .ac of that master path with
+* BUS held at the same voltage and the keeper taken out, read at 1 kHz and 1 MHz:
 *   tt 119 GOhm 5.44 fF, ss 142 GOhm 5.78 fF, ff 35.4 GOhm 5.24 fF.
 * The corners differ in VDDA (ss 2.7 V, tt 3.3 V, ff 3.6 V), which picks the set.
 .param imaster=1u
@@ -36,10 +37,10 @@ RMASTER VDDA BUS {rbus}
 XCMASTER BUS 0 cparasitic c={cbus}
 
 * bus keeper
-* The source has no compliance limit, so BUS must have a sink whenever no cell
+* The source has no compliance limit, so BUS needs a sink whenever no cell
 * holds it, in reset and in every BUS gap, or it runs away. The mirror's own
 * keeper is copied here at its sizes and driven by PARK, so BUS parks on a
-* memory-sized diode exactly as in the macro.
+* memory-sized diode as in the macro.
 * switch table, nmos L 0.6
 XKS BUS PARK KD 0 sg13_hv_nmos w=1u l=0.6u
 * gmid nmos L=7.5 table, gm/ID 4.8 at 1 uA, as the memory device
@@ -56,61 +57,73 @@ XKD KD KD 0 0 sg13_hv_nmos w=1u l=7.5u
 
 * keeper on from reset, off from just before each closing to the next boundary
 VPARK PARK_S 0 PULSE({vdd} 0 {first+lead+2*step+gap-park_lead} {edge} {edge} {slot+3*step+park_lead-gap-edge} {slot})
+
 * A0, samples in slot 0 of each round
 VPB_A0 PB_A0_S 0 PULSE(0 {vdd} {first+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_A0_N PB_A0_N_S 0 PULSE({vdd} 0 {first+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_A0_N PG_A0_N_S 0 PULSE({vdd} 0 {first+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_A0 PG_A0_S 0 PULSE(0 {vdd} {first+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * A1, samples in slot 1 of each round
 VPB_A1 PB_A1_S 0 PULSE(0 {vdd} {first+1*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_A1_N PB_A1_N_S 0 PULSE({vdd} 0 {first+1*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_A1_N PG_A1_N_S 0 PULSE({vdd} 0 {first+1*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_A1 PG_A1_S 0 PULSE(0 {vdd} {first+1*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * A2, samples in slot 2 of each round
 VPB_A2 PB_A2_S 0 PULSE(0 {vdd} {first+2*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_A2_N PB_A2_N_S 0 PULSE({vdd} 0 {first+2*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_A2_N PG_A2_N_S 0 PULSE({vdd} 0 {first+2*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_A2 PG_A2_S 0 PULSE(0 {vdd} {first+2*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * A3, samples in slot 3 of each round
 VPB_A3 PB_A3_S 0 PULSE(0 {vdd} {first+3*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_A3_N PB_A3_N_S 0 PULSE({vdd} 0 {first+3*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_A3_N PG_A3_N_S 0 PULSE({vdd} 0 {first+3*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_A3 PG_A3_S 0 PULSE(0 {vdd} {first+3*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * B0, samples in slot 4 of each round
 VPB_B0 PB_B0_S 0 PULSE(0 {vdd} {first+4*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_B0_N PB_B0_N_S 0 PULSE({vdd} 0 {first+4*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_B0_N PG_B0_N_S 0 PULSE({vdd} 0 {first+4*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_B0 PG_B0_S 0 PULSE(0 {vdd} {first+4*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * B1, samples in slot 5 of each round
 VPB_B1 PB_B1_S 0 PULSE(0 {vdd} {first+5*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_B1_N PB_B1_N_S 0 PULSE({vdd} 0 {first+5*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_B1_N PG_B1_N_S 0 PULSE({vdd} 0 {first+5*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_B1 PG_B1_S 0 PULSE(0 {vdd} {first+5*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * B2, samples in slot 6 of each round
 VPB_B2 PB_B2_S 0 PULSE(0 {vdd} {first+6*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_B2_N PB_B2_N_S 0 PULSE({vdd} 0 {first+6*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_B2_N PG_B2_N_S 0 PULSE({vdd} 0 {first+6*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_B2 PG_B2_S 0 PULSE(0 {vdd} {first+6*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * B3, samples in slot 7 of each round
 VPB_B3 PB_B3_S 0 PULSE(0 {vdd} {first+7*slot+lead+2*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPB_B3_N PB_B3_N_S 0 PULSE({vdd} 0 {first+7*slot+lead+3*step+gap} {edge} {edge} {slot-gap-edge} {8*slot})
 VPG_B3_N PG_B3_N_S 0 PULSE({vdd} 0 {first+7*slot+lead+3*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
 VPG_B3 PG_B3_S 0 PULSE(0 {vdd} {first+7*slot+lead+4*step+gap} {edge} {edge} {slot-3*step-gap-edge} {8*slot})
+
 * pair 0, A0 drives from slot 1 and B0 from slot 5
 VPO_A0 PO_A0_S 0 PULSE(0 {vdd} {first+1*slot+lead+5*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_A0_N PO_A0_N_S 0 PULSE({vdd} 0 {first+1*slot+lead+4*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_B0 PO_B0_S 0 PULSE({vdd} 0 {first+1*slot+lead+5*step+overlap} {edge} {edge} {4*slot-overlap-edge} {8*slot})
 VPO_B0_N PO_B0_N_S 0 PULSE(0 {vdd} {first+1*slot+lead+4*step+overlap} {edge} {edge} {4*slot-overlap-edge} {8*slot})
+
 * pair 1, A1 drives from slot 2 and B1 from slot 6
 VPO_A1 PO_A1_S 0 PULSE(0 {vdd} {first+2*slot+lead+5*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_A1_N PO_A1_N_S 0 PULSE({vdd} 0 {first+2*slot+lead+4*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_B1 PO_B1_S 0 PULSE({vdd} 0 {first+2*slot+lead+5*step+overlap} {edge} {edge} {4*slot-overlap-edge} {8*slot})
 VPO_B1_N PO_B1_N_S 0 PULSE(0 {vdd} {first+2*slot+lead+4*step+overlap} {edge} {edge} {4*slot-overlap-edge} {8*slot})
+
 * pair 2, A2 drives from slot 3 and B2 from slot 7
 VPO_A2 PO_A2_S 0 PULSE(0 {vdd} {first+3*slot+lead+5*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_A2_N PO_A2_N_S 0 PULSE({vdd} 0 {first+3*slot+lead+4*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_B2 PO_B2_S 0 PULSE({vdd} 0 {first+3*slot+lead+5*step+overlap} {edge} {edge} {4*slot-overlap-edge} {8*slot})
 VPO_B2_N PO_B2_N_S 0 PULSE(0 {vdd} {first+3*slot+lead+4*step+overlap} {edge} {edge} {4*slot-overlap-edge} {8*slot})
+
 * pair 3, A3 drives from slot 4 and B3 from slot 8
 VPO_A3 PO_A3_S 0 PULSE(0 {vdd} {first+4*slot+lead+5*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
 VPO_A3_N PO_A3_N_S 0 PULSE({vdd} 0 {first+4*slot+lead+4*step} {edge} {edge} {4*slot+overlap-edge} {8*slot})
@@ -309,7 +322,7 @@ foreach gap_ns 10 100
   set glitch_{$gap_ns} = "$&glitch"
 end
 
-* the worse timing; the sampled-noise estimate is added by isecop.noise after the run
+* worse timing, to which isecop.noise adds the sampled-noise estimate after the run
 let worst = $worst_10
 if $worst_100 > worst
   let worst = $worst_100

@@ -146,7 +146,10 @@ step.
 | ff, 2.0 V | 0.103 | 0.177 | 19.7 and 49.7 fC | 0.172 | 0.349 |
 
 copy_error_pct adds the noise estimate to the worse of the two transient
-errors. Copy errors are in percent.
+errors. Copy errors are in percent. With the master at what code 14 gives at
+ss and ff (0.724 and 1.303 uA, `signoff sim signoff/copier_bank.toml macro
+--corner ss --at imaster=0.724u`) copy_error_pct is 0.296 to 0.352 % at ss and
+0.293 to 0.334 % at ff.
 
 The logic bench (`isecop/logic.py`) runs two Icarus testbenches. The reset
 test (`tb/sequencer_reset_tb.sv`) runs on the RTL and on its gate-level netlist
