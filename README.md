@@ -132,7 +132,7 @@ generator's rows: a BUS gap of 10 ns with no output overlap, and a BUS gap of
 measurement are those of the macro bench. The noise step feeds a sampling cell
 from the same source and adds the master's current noise at BUS, taken from
 `.noise` of the master path at each corner and stated in `isecop/noise.py`.
-The figures below come from `signoff run signoff/copier_bank.toml`, which ended
+The figures below come from `signoff run signoff/copier_bank.toml` at a15d63e, which ended
 in SIGNOFF PASS. One tt run took 32 s of CPU for both timings and its noise
 step.
 
