@@ -109,9 +109,10 @@ option klu
 run
 let master = abs(xmir:bus#branch)
 let halfl = vecmax(clk) / 2
+* the period to 10 ns, since an edge found on the waveform is a few ns off
 meas tran edge1 when clk=$&halfl rise=1
-meas tran edge2 when clk=$&halfl rise=2
-let period = edge2 - edge1
+meas tran edge11 when clk=$&halfl rise=11
+let period = floor((edge11 - edge1) / 10 * 1e8 + 0.5) * 1e-8
 
 * Every output's three intervals, each four slots long: A_k after its first
 * sample (slot k), B_k after its first sample (slot k + 4) and A_k after its
