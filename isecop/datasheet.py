@@ -62,6 +62,10 @@ ROW_LABELS = {
 
 # function_typical is the tt column of function_corners
 SKIPPED_ROWS = {"function_typical"}
+CLOCK_RATE_RUNS = ("clock_200k_tt", "clock_200k_ss", "clock_50k_ff")
+CLOCK_RATE_FIGURES = ["clock_khz", "copy_error_round1_pct", "copy_error_round2_pct",
+                      "valid_after_reset_us"]
+POWER_UP_FIGURES = ["power_up_sink_peak_ua", "power_up_sink_clear_vdda_v"]
 TIMING_BENCHES = {"sequencer", "phase_generator"}
 LOGIC_BENCHES = {"logic", "flow"}
 MODEL_BENCHES = {"model", "model_trim"}
@@ -573,6 +577,32 @@ def render(data):
         f"are valid at most {number(startup['worst_value'] + timing['outputs_valid_edge'] * period)}",
         "us after the start of the ramp.")
 
+    heading("CLK rate", "~")
+    rates = data["clock_rate"]
+    par("The copies hold 1.5 % with CLK from 50 to 200 kHz. The lower end is set by droop over",
+        "the four slots that a cell holds, and the upper end by the first sample after reset,",
+        "which starts from a discharged C_H and does not settle within a 5 us slot. That first",
+        "round of copies is low, and the outputs are valid from the second round on. The recorded",
+        "runs below (extracted bank, ``make runs-rate``) give the worst output of each round and",
+        "the time after RST_N rises from which every output stays within 1.5 %.")
+    rows = [[f"{run['clock_khz']} kHz", run["corner"], run["copy_error_round1_pct"],
+             run["copy_error_round2_pct"], run["valid_after_reset_us"],
+             f"{run['name']}, {run['commit']}"] for run in rates]
+    add(*list_table(["CLK", "Corner", "First round (%)", "Second round (%)", "Valid after (us)",
+                     "Run"], rows, [8, 30, 12, 12, 12, 26]))
+
+    heading("Power-up order", "~")
+    power = data["power_up"]
+    par("Each output's steering has a pMOS whose drain is the output and whose n-well is VDDA, so",
+        "a load that stands more than a junction drop above VDDA forward-biases that junction and",
+        "sinks current from the load. VDDA should therefore come up before the loads, or the loads",
+        "must carry the current below. In the recorded runs (``make runs-power``) VDDA ramps from",
+        "0 V in 100 us while every load already stands at 1.5 V behind its 10 kOhm.")
+    rows = [[run["corner"], run["power_up_sink_peak_ua"], run["power_up_sink_clear_vdda_v"],
+             f"{run['name']}, {run['commit']}"] for run in power]
+    add(*list_table(["Corner", "Peak sink per output (uA)", "VDDA when under 2 uA (V)", "Run"], rows,
+                    [10, 30, 30, 30]))
+
     heading("Electrical characteristics", "-")
     isecop = runs["isecop"]
     par("Each figure is the value of its row at the corner, or the range over mismatch seeds,",
@@ -805,6 +835,27 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
                      "hold_droop_mv_per_ms": number(figures["hold_droop_mv_per_ms"]),
                      "gap_limit_us": number(figures["gap_limit_us"]),
                      "extrapolated": figures["gap_limit_extrapolated"] != 0}
+
+    data["clock_rate"] = []
+    title = "CLK rate"
+    section = recorded_section(runs_text, title)
+    for name in CLOCK_RATE_RUNS:
+        commit, figures = recorded(root / records_path, name, CLOCK_RATE_FIGURES)
+        check_recorded(section, title, name, [number(figures["copy_error_round2_pct"]) + " %"])
+        corner = name.rsplit("_", 1)[1]
+        data["clock_rate"].append({"name": name, "commit": f"commit {commit}",
+                                   "corner": corner_text(isecop.config.corners[corner]),
+                                   **{key: number(value) for key, value in figures.items()}})
+
+    data["power_up"] = []
+    title = "Power-up under loads"
+    section = recorded_section(runs_text, title)
+    for corner in CORNERS:
+        name = f"power_up_{corner}"
+        commit, figures = recorded(root / records_path, name, POWER_UP_FIGURES)
+        check_recorded(section, title, name, [number(figures["power_up_sink_peak_ua"]) + " uA"])
+        data["power_up"].append({"name": name, "commit": f"commit {commit}", "corner": corner,
+                                 **{key: number(value) for key, value in figures.items()}})
 
     data["rating"] = rating(isecop)
     data["curves"] = curves(root / curves_path, root)
