@@ -287,17 +287,39 @@ Metal4 on VSS, and the switch's X riser is moved 0.6 um away from its G riser.
 The extraction gives 0.30 fF from X to G in each cell, about 0.1 mV on a held
 gate (0.05 % of the copy).
 
-BUS falls by up to 1 V when a cell starts to sample, so it must not lie beside
-an output. A Metal3 track on VSS runs between BUS and OUT0 and meets the
-substrate tap's riser in every cell. The extraction gives 0.34 fF from BUS to
-OUT0, where the two tracks side by side gave 38 fF.
+BUS falls by up to 1 V when a cell starts to sample, and an output moves with
+its load, so no two of BUS, the four outputs and VBP lie side by side. A Metal3
+track on VSS runs between each of them and meets the substrate tap's riser in
+every cell, and one more runs between R and BUS. Side by side at 0.8 um pitch
+two of these tracks shared 38 fF along the bank, so a 1 V/us step on one
+output took 38 nA (3.8 %) from its neighbour while it lasted, and VBP carried
+VDDA ripple into OUT3. What remains is where the risers of one net cross the
+tracks of another. `make layout` prints the table below from the extraction
+(`python3 -m isecop.coupling`, capacitance only).
 
+| Tracks | Coupling, fF |
+|---|---|
+| BUS to OUT0 | 0.437 |
+| BUS to OUT1 | 0.430 |
+| BUS to OUT2 | 0.428 |
+| BUS to OUT3 | 0.428 |
+| BUS to VBP | 0.306 |
+| OUT0 to OUT1 | 0.291 |
+| OUT0 to OUT2 | 0.291 |
+| OUT0 to OUT3 | 0.268 |
+| OUT0 to VBP | 0.304 |
+| OUT1 to OUT2 | 0.291 |
+| OUT1 to OUT3 | 0.268 |
+| OUT1 to VBP | 0.304 |
+| OUT2 to OUT3 | 0.268 |
+| OUT2 to VBP | 0.304 |
+| OUT3 to VBP | 0.304 |
 | Check | Result, extracted |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen on the flattened bank | 96 devices and 56 ports match |
-| area_um2 | 31274 |
-| wiring_fF, capacitance only | 766.3 |
+| area_um2 | 33130 |
+| wiring_fF, capacitance only | 976.2 |
 
 The figures come from `make layout`, which runs
 `signoff run signoff/copier_bank.toml --only drc,lvs,pex -v` in about 21 s.
