@@ -2,13 +2,13 @@
 
 * input diode, cascoded
 * gmid nmos L=4.0 table, gm/ID 11 at 1 uA
-XMN1 N1 IDAC VSS VSS sg13_hv_nmos w=4u l=4u
+XMN1 N1 IDAC VSS VSS sg13_hv_nmos w=3u l=4u
 * gmid nmos L=1.0 table, gm/ID 28, wide so that VBNC leaves 0.23 V across XMN1
-XMNC1 IDAC VBNC N1 VSS sg13_hv_nmos w=40u l=1u ng=4
+XMNC1 IDAC VBNC N1 VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * fold to pmos
-XMN2 N2 IDAC VSS VSS sg13_hv_nmos w=4u l=4u
-XMNC2 FOLD VBNC N2 VSS sg13_hv_nmos w=40u l=1u ng=4
+XMN2 N2 IDAC VSS VSS sg13_hv_nmos w=3u l=4u
+XMNC2 FOLD VBNC N2 VSS sg13_hv_nmos w=80u l=1u ng=8
 * gmid pmos L=10.0 table, gm/ID 7, the core's density so VBPC fits
 XMP1 P1 FOLD VDDA VDDA sg13_hv_pmos w=10u l=10u ng=2
 * gmid pmos L=1.0 table, gm/ID 17

@@ -2,14 +2,14 @@
 
 * core pair 1:8 in weak inversion, delta VGS of 62 mV over rppd
 * gmid nmos L=2.0 table, gm/ID 21 at 1 uA
-XMN1 N1S VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMN1 N1S VBN VSS VSS sg13_hv_nmos w=10u l=4u ng=2
 * gmid nmos L=2.0 table, gm/ID 27
-XMN8 N8S VBN NR VSS sg13_hv_nmos w=160u l=2u ng=16
+XMN8 N8S VBN NR VSS sg13_hv_nmos w=80u l=4u ng=8
 * 246 squares of 260 ohm, sets 1.00 uA of master at code 14
-XRS NR VSS VSS rppd w=1u l=246u
+XRS NR VSS VSS rppd w=1u l=322u
 * gmid nmos L=1.0 table, gm/ID 23
 XMNC1 VBN VBNC N1S VSS sg13_hv_nmos w=10u l=1u
-XMNC8 VBP VBNC N8S VSS sg13_hv_nmos w=10u l=1u
+XMNC8 VBP VBNC N8S VSS sg13_hv_nmos w=40u l=1u ng=4
 
 * pmos mirror 1:1, seventy trim dac units each
 * gmid pmos L=70.0 table, gm/ID 7, 1.3e-8 A/um
@@ -23,11 +23,11 @@ XMPC8 VBP VBPC P8D VDDA sg13_hv_pmos w=10u l=1u
 * gmid pmos L=70.0 table, gm/ID 7
 XMPB VBNC VBP VDDA VDDA sg13_hv_pmos w=17.5u l=70u ng=18
 * gmid nmos L=6.0 table, gm/ID 7, puts VBNC 0.27 V above VBN
-XMNB VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=6u
+XMNB VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=10.5u
 * gmid nmos L=2.0 table, gm/ID 21
-XMNB2 VBPC VBN VSS VSS sg13_hv_nmos w=5u l=2u
+XMNB2 VBPC VBN VSS VSS sg13_hv_nmos w=2.5u l=4u
 * gmid pmos L=8.0 table, gm/ID 3.6, leaves 0.37 V across the core pmos
-XMPB2 VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.5u l=8u
+XMPB2 VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.5u l=12u
 
 * start-up leg
 * pull-up of about 0.15 uA, four long devices in series
@@ -36,7 +36,7 @@ XMSU2 SU2 VSS SU1 VDDA sg13_hv_pmos w=0.3u l=50u
 XMSU3 SU3 VSS SU2 VDDA sg13_hv_pmos w=0.3u l=50u
 XMSU4 START VSS SU3 VDDA sg13_hv_pmos w=0.3u l=50u
 * senses core current, half a core device, sinks up to 0.5 uA
-XMSS START VBN VSS VSS sg13_hv_nmos w=10u l=2u
+XMSS START VBN VSS VSS sg13_hv_nmos w=5u l=4u
 * injection lifts the core and the cascode bias together
 XMSI1 VDDA START VBN VSS sg13_hv_nmos w=1u l=1u
 XMSI2 VDDA START VBNC VSS sg13_hv_nmos w=1u l=1u
