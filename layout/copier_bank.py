@@ -21,7 +21,7 @@ PCELLS = {
     "dummy": ("nmosHV", 0.3, 0.45),
     # gmid nmos L=1.0 table
     "cascode": ("nmosHV", 2.0, 1.0),
-    "amplifier": ("nmosHV", 4.0, 1.0),
+    "amplifier": ("nmosHV", 0.6, 1.0),
     # switch table, tgate L 0.6/0.5
     "tgate_n": ("nmosHV", 1.0, 0.6),
     "tgate_p": ("pmosHV", 2.0, 0.5),

@@ -33,7 +33,7 @@ XMSD G PG_N G VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * holds the memory drain at its own VGS, 0.57 V at tt
 * gmid nmos L=1.0 table, gm/ID 26 at 0.2 uA
-XMA OUT IN VSS VSS sg13_hv_nmos w=1u l=1u
+XMA OUT IN VSS VSS sg13_hv_nmos w=0.6u l=1u
 * 0.2 uA from VBP, one fifth of the core's density per square
 * gmid pmos L=10.0 table, gm/ID 7
 XMAL OUT VBP VDDA VDDA sg13_hv_pmos w=2u l=10u
