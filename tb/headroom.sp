@@ -97,6 +97,12 @@ VHB2 HB2 0 0
 VHB3 HB3 0 0
 
 .control
+* Devices that must stay saturated in slot 0. Left out are the start-up leg
+* (off or in triode once the core runs), every switch (the DAC's leg steering,
+* the test steering, the keeper and each cell's gate switch, dummy and
+* steering), the keeper's diode (no current while PARK is low) and the cells
+* A1 to A3, whose memory device, cascode and regulator carry no current while
+* they hold. PSP reports vds and vdss of a pMOS as source to drain.
 set nmos = ( xref.xmn1 xref.xmn8 xref.xmnc1 xref.xmnc8 xref.xmnb xref.xmnb2 )
 set nmos = ( $nmos xmir.xmn1 xmir.xmnc1 xmir.xmn2 xmir.xmnc2 )
 set pmos = ( xref.xmp1 xref.xmp8 xref.xmpc1 xref.xmpc8 xref.xmpb xref.xmpb2 )
@@ -123,7 +129,7 @@ if guess > 31
   let guess = 31
 end
 set guess = "$&guess"
-set trimmed_code = $guess
+set high_code = $guess
 set best_error = 1
 foreach step -1 0 1
   let code = $guess + $step
@@ -132,16 +138,20 @@ foreach step -1 0 1
     op
     let error = abs(@n.xmir.xmpc2.nsg13_hv_pmos[ids] - 1.03e-6)
     if error < $best_error
-      set trimmed_code = "$&code"
+      set high_code = "$&code"
       set best_error = "$&error"
     end
   end
 end
-echo "trimmed_code = $trimmed_code"
+echo "high_code = $high_code"
+set codes = ( 14 )
+if $high_code <> 14
+  set codes = ( 14 $high_code )
+end
 
 set worst = 1e6
 set worst_device = none
-foreach code 14 $trimmed_code
+foreach code $codes
   alter VCODE dc = $code
 
   * A0 samples, and its gate voltage is held on every other cell
