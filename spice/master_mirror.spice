@@ -1,9 +1,9 @@
 .subckt master_mirror VDDA VSS IDAC VBNC VBPC BUS TEST TEST_H TEST_HB PARK
 
 * input diode, cascoded
-* gmid nmos L=4.0 table, gm/ID 11 at 1 uA
+* gmid nmos L=4.0 table, gm/ID 10 at 1 uA, narrow so that its VGS leaves the cascode room at hot ff
 XMN1 N1 IDAC VSS VSS sg13_hv_nmos w=3u l=4u
-* gmid nmos L=1.0 table, gm/ID 28, wide so that VBNC leaves 0.23 V across XMN1
+* gmid nmos L=1.0 table, gm/ID 28, wide so that VBNC leaves 0.33 V across XMN1
 XMNC1 IDAC VBNC N1 VSS sg13_hv_nmos w=80u l=1u ng=8
 
 * fold to pmos

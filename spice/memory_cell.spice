@@ -31,8 +31,9 @@ XMSD G PG_N G VSS sg13_hv_nmos w=0.3u l=0.45u
 
 .subckt cascode_regulator VDDA VSS VBP IN OUT
 
-* holds the memory drain at its own VGS, 0.57 V at tt
-* gmid nmos L=1.0 table, gm/ID 26 at 0.2 uA
+* holds the memory drain at its own VGS, 0.64 V at tt and 0.53 V at hot ff,
+* where the memory device needs 0.41 V
+* gmid nmos L=1.0 table, gm/ID 17 at 0.2 uA
 XMA OUT IN VSS VSS sg13_hv_nmos w=0.6u l=1u
 * 0.2 uA from VBP, one fifth of the core's density per square
 * gmid pmos L=10.0 table, gm/ID 7

@@ -1,14 +1,17 @@
 .subckt reference VDDA VSS VBP VBPC VBN VBNC
 
-* core pair 1:8 in weak inversion, delta VGS of 62 mV over rppd
-* gmid nmos L=2.0 table, gm/ID 21 at 1 uA
+* core pair 1:8, delta VGS of 84 mV over rppd
+* L 4 um lifts VBN for the cascoded diode at hot ff
+* gmid nmos L=4.0 table, gm/ID 15 at 1 uA
 XMN1 N1S VBN VSS VSS sg13_hv_nmos w=10u l=4u ng=2
-* gmid nmos L=2.0 table, gm/ID 27
+* gmid nmos L=4.0 table, gm/ID 24
 XMN8 N8S VBN NR VSS sg13_hv_nmos w=80u l=4u ng=8
-* 246 squares of 260 ohm, sets 1.00 uA of master at code 14
+* 322 squares of 260 ohm, sets 1.00 uA of master at code 14
 XRS NR VSS VSS rppd w=1u l=322u
 * gmid nmos L=1.0 table, gm/ID 23
 XMNC1 VBN VBNC N1S VSS sg13_hv_nmos w=10u l=1u
+* four times wider, so XMN8 gets the drain voltage of XMN1 over the rppd drop
+* gmid nmos L=1.0 table, gm/ID 27
 XMNC8 VBP VBNC N8S VSS sg13_hv_nmos w=40u l=1u ng=4
 
 * pmos mirror 1:1, seventy trim dac units each
@@ -22,11 +25,11 @@ XMPC8 VBP VBPC P8D VDDA sg13_hv_pmos w=10u l=1u
 * low-voltage cascode bias, 0.25 uA a branch
 * gmid pmos L=70.0 table, gm/ID 7
 XMPB VBNC VBP VDDA VDDA sg13_hv_pmos w=17.5u l=70u ng=18
-* gmid nmos L=6.0 table, gm/ID 7, puts VBNC 0.27 V above VBN
+* gmid nmos L=10.5 table, gm/ID 5.7, puts VBNC 0.31 V above VBN
 XMNB VBNC VBNC VSS VSS sg13_hv_nmos w=0.5u l=10.5u
-* gmid nmos L=2.0 table, gm/ID 21
+* gmid nmos L=4.0 table, gm/ID 15, a quarter of XMN1
 XMNB2 VBPC VBN VSS VSS sg13_hv_nmos w=2.5u l=4u
-* gmid pmos L=8.0 table, gm/ID 3.6, leaves 0.37 V across the core pmos
+* gmid pmos L=12.0 table, gm/ID 2.9, leaves 0.43 V across the core pmos
 XMPB2 VBPC VBPC VDDA VDDA sg13_hv_pmos w=0.5u l=12u
 
 * start-up leg
