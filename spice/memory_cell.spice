@@ -38,7 +38,7 @@ XMA OUT IN VSS VSS sg13_hv_nmos w=0.6u l=1u
 * 0.2 uA from VBP, one fifth of the core's density per square
 * gmid pmos L=10.0 table, gm/ID 7
 XMAL OUT VBP VDDA VDDA sg13_hv_pmos w=2u l=10u
-* 96 fF sets the loop's unity gain near 6 MHz, below the pole at the memory drain
+* 96 fF sets the loop's unity gain near 5 MHz, below the pole at the memory drain
 XCR OUT VSS cap_cmim w=8u l=8u
 .ends cascode_regulator
 
