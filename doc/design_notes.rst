@@ -359,3 +359,153 @@ These were seen while the blocks were built and are not yet fixed:
   them some runs stopped with "timestep too small" or left a flop in the wrong
   state. The macro bench no longer simulates them, and the sequencer's own
   bench keeps the forced time points.
+
+Saturation margins at hot ff
+----------------------------
+
+The first run of the headroom bench (``tb/headroom.sp``) gave 31 to 38 mV of
+margin over vdsat in the reference's XMN8 at all three corners, and 24 to
+40 mV over 4 seeds and both loads. At ff (85 C, 3.6 V, code 14) the memory
+device kept 63 mV and the mirror's input device 74 mV. There were three
+causes:
+
+- Both core cascodes had the same size, so the drain of XMN8 sat the 62 mV of
+  the rppd drop below the drain of XMN1.
+- In the cascoded diode of the reference, XMN1 and XMNC1 share VBN, the VGS of
+  XMN1, which is only 0.48 V at hot ff against 0.27 V for the two vdsat. The
+  drain of XMN1 (VBNC less the VGS of XMNC1) rises with temperature, because
+  VBNC is the VGS of a strongly inverted device and XMNC1 is in weak
+  inversion. A raise of VBNC alone that gave XMN1 100 mV at ss left XMNC1
+  under 100 mV at ff. The mirror's cascoded input has the same shape.
+- The memory drain is the VGS of the regulator device XMA at 0.2 uA, 0.47 V
+  at hot ff, while the memory device needs 0.41 V at 1.3 uA.
+
+The devices were resized as below, from the gm/ID tables named in each
+netlist. The core keeps its gate area, and XMN1 moves from gm/ID 21 to 15,
+which lifts VBN and widens the room of the diode stack at ff from 216 to
+about 265 mV. Since that raises the delta VGS of the pair, rppd grew to keep
+1.00 uA at code 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+     - Reason
+   * - reference XMN1, XMN8
+     - W 20 and 160 um, L 2 um
+     - W 10 and 80 um, L 4 um
+     - VBN up for the diode stack at hot ff
+   * - reference XRS
+     - 246 squares
+     - 322 squares
+     - master at code 14 back to 1.00 uA at tt
+   * - reference XMNC8
+     - W 10 um
+     - W 40 um
+     - drain of XMN8 level with that of XMN1
+   * - reference XMNB
+     - L 6 um
+     - L 10.5 um
+     - VBNC up by 0.1 V
+   * - reference XMNB2, XMSS
+     - W 5 and 10 um, L 2 um
+     - W 2.5 and 5 um, L 4 um
+     - a quarter and a half of XMN1, as before
+   * - reference XMPB2
+     - L 8 um
+     - L 12 um
+     - VBPC down for the pMOS devices at ss
+   * - master_mirror XMN1, XMN2
+     - W 4 um
+     - W 3 um
+     - higher VGS leaves the cascode room at hot ff
+   * - master_mirror XMNC1, XMNC2
+     - W 40 um
+     - W 80 um
+     - more drain voltage for XMN1 at ss
+   * - memory cell XMA
+     - W 4 um
+     - W 0.6 um
+     - memory drain up by 60 mV at hot ff (``PCELLS`` of the drawn bank too)
+
+When XMN1 was first narrowed, XMNB2, which mirrors it, carried twice its
+current, VBPC fell and the output cascode of the master mirror kept 0.7 mV at
+ff. XMNB2 and the start-up sense device XMSS now scale with XMN1.
+
+The bench searches its second code at the corner's own temperature and
+supply, from the unit current at code 14 and both neighbours of the guess, so
+at ss it runs code 31 (0.91 to 0.98 uA over the seeds), more than the code 25
+that the dac bench gives at 27 C and 3.3 V, and at ff code 0 (1.03 to 1.08 uA)
+where the trim conditions give code 7. A higher code is the harder case for
+the mirror's input device and a lower one for its cascode. The first version
+of the search did not clamp its guess to 0..31 and decoded code 44 at ss.
+
+The rows that the resizing bears on were rerun with ``signoff sim
+signoff/isecop.toml BENCH --corner C --samples 0`` (dac and trim with
+``--at temp=27 --at vdd=3.3``, as their rows), and the macro bench once at
+tt. The earlier figures are those of the README at commit 5815215 (dac and
+trim: the same command at c22adcf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before, after
+     - ss before, after
+     - ff before, after
+   * - headroom_mv, 4 seeds, 1.0 and 2.0 V
+     - 24.2 to 34.0, 124.6 to 130.7
+     - 24.7 to 34.4, 106.7 to 115.6
+     - 30.2 to 40.1, 109.3 to 115.8
+   * - hold_phase_margin_deg (unity gain)
+     - 88.3 (6.19 MHz), 90.1 (4.90 MHz)
+     - 88.5 (5.31 MHz), 90.1 (4.69 MHz)
+     - 87.9 (7.30 MHz), 90.1 (5.48 MHz)
+   * - sample_phase_margin_deg (unity gain)
+     - 89.8 (0.236 MHz), 89.8 (0.237 MHz)
+     - 89.8 (0.195 MHz), 89.8 (0.200 MHz)
+     - 89.7 (0.275 MHz), 89.8 (0.279 MHz)
+   * - settle_us, 2.7 and 3.6 V
+     - 181 to 222, 169 to 197
+     - 186 to 233, 173 to 208
+     - 177 to 212, 166 to 188
+   * - drift_pct
+     - 19.0, 15.5
+     - 19.1, 15.7
+     - 18.9, 15.3
+   * - regulation_pct_per_v
+     - 1.42, 0.93
+     - 1.44, 0.99
+     - 1.37, 0.84
+   * - range_margin_pct
+     - 20.5, 19.8
+     - 11.4, 11.2 (10 seeds 8.8 to 16.0, 8.8 to 15.8)
+     - 10.8, 9.0 (10 seeds 6.8 to 13.0, 4.9 to 11.3)
+   * - lsb_pct
+     - 1.42, 1.43
+     - 1.28, 1.28 (10 seeds 1.28 to 1.38, 1.27 to 1.38)
+     - 1.60, 1.62 (10 seeds 1.59 to 1.72, 1.62 to 1.75)
+   * - untrimmed_error_pct
+     - 0.59, 0.20
+     - 10.4, 10.5
+     - 11.5, 13.7
+   * - trimmed_error_pct
+     - 0.59, 0.20
+     - 0.10, 0.29
+     - 0.36, 0.70
+   * - copy_error_pct (transient and noise estimate)
+     - 0.260 (0.072, 0.188), 0.256 (0.069, 0.187)
+     -
+     -
+   * - supply_ua, glitch_fc
+     - 7.01 and 11.1, 7.04 and 11.2
+     -
+     -
+
+The ff master at 27 C rose from 1.115 to 1.137 uA, because XMN1 now sits in
+moderate inversion, and that takes 1.7 points off the ff trim range. The
+planted fault regulator_cap_on_input, applied to a copy, still fails
+hold_loop_margin (22.7, 21.2 and 24.1 deg at tt, ss and ff). The model,
+model_trim, phase generator and sequencer benches were not rerun.

@@ -32,7 +32,7 @@ whole-macro run simulates it as its Magic extraction.
 
 | Block | File | Contents |
 |---|---|---|
-| reference | `spice/reference.spice` | weak-inversion nMOS pair 1:8 over rppd, cascoded pMOS mirror, low-voltage cascode bias, start-up leg that injects into VBN and VBNC until the core conducts |
+| reference | `spice/reference.spice` | nMOS pair 1:8 over rppd, cascoded pMOS mirror, low-voltage cascode bias, start-up leg that injects into VBN and VBNC until the core conducts |
 | trim_dac | `spice/trim_dac.spice` | cascoded pMOS legs of 56 + 1, 2, 4, 8, 16 units from VBP, each binary leg steered to IDAC or ground by its TRIM pin |
 | master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
@@ -90,6 +90,7 @@ that resistor.
 | output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own) | none failed | 0 | 0 | 0 |
+| headroom (own), 4 seeds, vload 1.0 and 2.0 V | at least 100 mV | 124.6 to 130.7 | 106.7 to 115.6 | 109.3 to 115.8 |
 | model_agreement, model against the transistor copy run | at most 0.3 pp | 0.017 (0.049 against 0.066) | 0.006 (0.040 against 0.034) | 0.030 (0.056 against 0.086) |
 | model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
 | logic_bench | none failed | 0 | | |
@@ -97,6 +98,21 @@ that resistor.
 | flow_routing | no violation | 0 | | |
 | flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.325 (hold) | | |
 | flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.106 (hold) | | |
+
+The headroom row is the least saturation margin (vds − vdsat, or vsd − vsdat
+for a pMOS, from the PSP operating point) over every device of the reference,
+the trim DAC, the master mirror and five memory cells that must stay
+saturated. `tb/headroom.sp` holds the master path and eight schematic memory
+cells in slot 0, with the phase lines from sources: A0 samples BUS, B0 to B3
+drive their outputs through 10 kOhm into `vload`, and A1 to A3 hold. Each
+driving cell's hold node is set through 100 MOhm to the voltage that it took
+when it sampled. The bench runs at code 14 and at the code that brings the
+master nearest 1.03 uA at the corner's own temperature and supply (16 at tt,
+31 at ss, where no code reaches it, and 0 at ff), and prints the device with
+the least margin. Its figures come from `signoff sim signoff/isecop.toml
+headroom` at each corner after the master path and the regulator were resized
+for it (design notes, saturation margins), and so do the figures of that
+section, which the next `make signoff` carries into this table.
 
 The loop rows give the phase margin with the unity-gain frequency in
 parentheses. `tb/loop.sp` builds one schematic memory cell from its three parts
@@ -265,7 +281,7 @@ OUT0, where the two tracks side by side gave 38 fF.
 | DRC, the kit's KLayout deck | no violation |
 | LVS, Magic and netgen on the flattened bank | 96 devices and 56 ports match |
 | area_um2 | 31274 |
-| wiring_fF, capacitance only | 766.3 |
+| wiring_fF, capacitance only | 767.2 |
 
 The figures come from `make layout`, which runs
 `signoff run signoff/copier_bank.toml --only drc,lvs,pex -v` in about 21 s.
@@ -297,7 +313,7 @@ the transistors.
 |---|---|---|
 | dac_leg_on_wrong_bit | the trim DAC's 4-unit leg steered by TRIM3 | trim_lsb (a nine-unit step from code 7 to 8) |
 | dac_leg_on_wrong_bit_model | the same patch, seen on the model | model_trim_yield (13 % at ss and 0.5 % at ff, 95 % at tt) |
-| regulator_cap_on_input | the regulator's compensation capacitor on the memory drain | hold_loop_margin (21 to 23 deg) |
+| regulator_cap_on_input | the regulator's compensation capacitor on the memory drain | hold_loop_margin (21 to 24 deg) |
 | drive_without_reset | DRIVE left out of the sequencer's reset | logic_reset |
 | dummy_on_cascode_drain | the drawn dummy switch with one end on X instead of the hold node | LVS of `signoff/copier_bank.toml` |
 
