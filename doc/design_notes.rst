@@ -428,7 +428,7 @@ about 265 mV. Since that raises the delta VGS of the pair, rppd grew to keep
    * - memory cell XMA
      - W 4 um
      - W 0.6 um
-     - memory drain up by 60 mV at hot ff (``PCELLS`` of the drawn bank too)
+     - memory drain up by 56 mV at hot ff (``PCELLS`` of the drawn bank too)
 
 When XMN1 was first narrowed, XMNB2, which mirrors it, carried twice its
 current, VBPC fell and the output cascode of the master mirror kept 0.7 mV at
