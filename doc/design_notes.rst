@@ -507,5 +507,7 @@ trim: the same command at c22adcf).
 The ff master at 27 C rose from 1.115 to 1.137 uA, because XMN1 now sits in
 moderate inversion, and that takes 1.7 points off the ff trim range. The
 planted fault regulator_cap_on_input, applied to a copy, still fails
-hold_loop_margin (22.7, 21.2 and 24.1 deg at tt, ss and ff). The model,
-model_trim, phase generator and sequencer benches were not rerun.
+hold_loop_margin (22.7, 21.2 and 24.1 deg at tt, ss and ff). The model bench
+at tt gives agreement_pp 0.017 (0.046 against 0.063, before 0.049 against
+0.066), and model_trim at ff a yield of 100 %, as before. The phase generator
+and sequencer benches, which no change bears on, were not rerun.
