@@ -16,12 +16,14 @@ XMPC1 FOLD VBPC P1 VDDA sg13_hv_pmos w=10u l=1u
 
 * output onto the bus
 XMP2 P2 FOLD VDDA VDDA sg13_hv_pmos w=10u l=10u ng=2
-XMPC2 BUS VBPC P2 VDDA sg13_hv_pmos w=10u l=1u
+* two fingers share one drain, which halves the n-well junction that carries
+* supply ripple into BUS
+XMPC2 BUS VBPC P2 VDDA sg13_hv_pmos w=10u l=1u ng=2
 
 * test steering
 * switch table, nmos L 0.6 carries BUS near 1.0 V, the pmos helps above 1.5 V
 XTN BUS TEST_H TEST VSS sg13_hv_nmos w=1u l=0.6u
-XTP BUS TEST_HB TEST VDDA sg13_hv_pmos w=2u l=0.5u
+XTP BUS TEST_HB TEST VDDA sg13_hv_pmos w=2u l=0.5u ng=2
 
 * bus keeper
 * While no cell and no TEST holds BUS the master parks on a diode the size of a
@@ -31,4 +33,12 @@ XTP BUS TEST_HB TEST VDDA sg13_hv_pmos w=2u l=0.5u
 XKS BUS PARK KD VSS sg13_hv_nmos w=1u l=0.6u
 * gmid nmos L=7.5 table, gm/ID 4.8 at 1 uA, as the memory device
 XKD KD KD VSS VSS sg13_hv_nmos w=1u l=7.5u
+
+* supply ripple filter
+* FOLD follows VDDA only through the fold pmos gates, so its junctions to VSS
+* and the ripple of the fold current moved the master by 20 %/V at 1 MHz.
+* 20 pF to VDDA puts the gate pole near 50 kHz (gmid pmos L=10.0 table, gm/ID 7).
+XCF FOLD VDDA cap_cmim w=115u l=115u
+* bottom plate on VDDA, metal5 to substrate 7.1 aF/um2 and 28 aF/um
+XWCF VDDA VSS cparasitic c=107f
 .ends master_mirror

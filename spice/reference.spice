@@ -44,4 +44,12 @@ XMSI2 VDDA START VBNC VSS sg13_hv_nmos w=1u l=1u
 * wire loads of the cascode nodes until drawn
 XWN1 N1S VSS cparasitic c=5f
 XWN8 N8S VSS cparasitic c=5f
+
+* supply ripple filter
+* VBPC hangs on a 0.25 uA diode (gmid pmos L=8.0 table, gm/ID 3.6) and took
+* 112 mV/V of 1 MHz ripple against VDDA. 2 pF to VDDA cuts that to 26 mV/V
+* and adds about 12 us to start-up.
+XCBPC VBPC VDDA cap_cmim w=36.5u l=36.5u
+* bottom plate on VDDA, metal5 to substrate 7.1 aF/um2 and 28 aF/um
+XWCBPC VDDA VSS cparasitic c=13.5f
 .ends reference

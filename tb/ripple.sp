@@ -216,11 +216,12 @@ option klu
 tran 1u 130u 0 $&tmax
 let master = abs(xmir:bus#branch)
 
-* master over slots 5 to 11, 2 us after each boundary left out
+* master over slots 8 to 11, where every sampling cell starts charged, 2 us
+* after each boundary left out
 let high = 0
 let low = 1
 let total = 0
-let s = 5
+let s = 8
 while s < 12
   let t1 = 10e-6 + s * 10e-6 + 2e-6
   let t2 = t1 + 8e-6
@@ -236,7 +237,7 @@ while s < 12
   let total = total + slot_avg
   let s = s + 1
 end
-let mean = total / 7
+let mean = total / 4
 let spread = (high - low) / mean * 100
 
 * B0 to B3 hold OUT0 to OUT3 from slots 5 to 8, after their first sample
