@@ -359,3 +359,116 @@ These were seen while the blocks were built and are not yet fixed:
   them some runs stopped with "timestep too small" or left a flop in the wrong
   state. The macro bench no longer simulates them, and the sequencer's own
   bench keeps the forced time points.
+
+Supply ripple on the master
+---------------------------
+
+With a 100 mV sine on VDDA the master moved 3.29 % peak to peak at 1 MHz
+(tt), 4.70 % at ss and 2.49 % at ff, and 0.46 to 0.82 % at 100 kHz, in
+``tb/ripple.sp`` (master path and extracted bank, phase lines from sources
+that swing to VDDA). Each memory cell holds the master at the phase of the
+ripple where its sample ends, so its copy is off by up to half of that swing.
+
+``tb/ripple_ac.sp`` gives the transfer from VDDA to each bias line and to the
+master with BUS held at 1.0 V. The pMOS lines are given as their ripple against
+VDDA, the nMOS lines against VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Node, tt
+     - 100 kHz
+     - 1 MHz
+   * - VBP (reference, DAC, bank regulators)
+     - 1.2 mV/V
+     - 1.3 mV/V
+   * - VBPC
+     - 42 mV/V
+     - 112 mV/V
+   * - FOLD (mirror pMOS gate)
+     - 3.2 mV/V
+     - 25 mV/V
+   * - VBN
+     - 0.4 mV/V
+     - 0.6 mV/V
+   * - VBNC
+     - 6.5 mV/V
+     - 51 mV/V
+   * - IDAC (mirror nMOS gate)
+     - 1.1 mV/V
+     - 8.7 mV/V
+   * - master
+     - 2.5 %/V
+     - 20.0 %/V
+
+An ideal 100 pF placed on one node at a time (analysis only, tt, 1 MHz) took
+the master to 3.2 %/V on FOLD, 19.0 %/V on VBPC, 20.0 %/V on VBN or VBNC and
+22.4 %/V on VBP. FOLD is the entry. It follows VDDA only through the gates of
+the two fold pMOS (0.6 pF), against its junctions and overlaps to VSS and the
+ripple that the DAC's n-well junctions put on IDAC. VBP is held to VDDA by the
+gates of the 70 um long reference, DAC and regulator devices, so the bank's
+VBP is not an entry and gets no capacitor.
+
+With every line held, 3.0 %/V was left at tt and 4.4 %/V at ss (where the
+master is 0.72 uA). That is current from VDDA through the n-well junctions on
+BUS itself. Taking out the drain junction of the output cascode XMPC2 (analysis
+only) lowered ss to 2.3 %/V, and taking out the test switch XTP a further
+0.74 %/V.
+
+The fix is 20 pF of cap_cmim from FOLD to VDDA in ``master_mirror``, which puts
+the gate's pole near 50 kHz, and two fingers for XMPC2 and XTP, so that each
+drain is shared and its junction halved. VBPC got 2 pF to VDDA in
+``reference``, which is worth 0.24 %/V at ss. The master's transfer at 1 MHz
+is now 2.4 %/V at tt, 3.3 %/V at ss and 1.8 %/V at ff.
+
+At both ripple frequencies the ripple repeats in every 10 us slot, so every
+cell of a run samples at one phase. The ripple rows therefore run four phases
+(0, 45, 90 and 135 degrees at the slot boundary). The master's swing is taken
+over slots 8 to 11, in which every sampling cell starts charged, because the
+first samples of the B cells into a discharged C_H moved the master by 0.27 %
+at ss without any ripple.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure, worst of four phases
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
+   * - master peak to peak, 1 MHz
+     - 3.29 %
+     - 0.50 %
+     - 4.70 %
+     - 0.68 %
+     - 2.49 %
+     - 0.38 %
+   * - master peak to peak, 100 kHz
+     - 0.60 %
+     - 0.28 %
+     - 0.82 %
+     - 0.33 %
+     - 0.49 %
+     - 0.26 %
+   * - worst output, 1 MHz
+     - 0.63 %
+     - 0.33 %
+     - 0.66 %
+     - 0.31 %
+     - 0.55 %
+     - 0.28 %
+   * - worst output, 100 kHz
+     - 0.44 %
+     - 0.23 %
+     - 0.48 %
+     - 0.18 %
+     - 0.36 %
+     - 0.20 %
+
+The capacitors add 3 to 5 us to start-up (225 us at tt and 2.7 V against
+222 us, 237 us at ss against 233 us) and leave the line, temperature, DAC,
+trim and loop benches as they were.

@@ -32,9 +32,9 @@ whole-macro run simulates it as its Magic extraction.
 
 | Block | File | Contents |
 |---|---|---|
-| reference | `spice/reference.spice` | weak-inversion nMOS pair 1:8 over rppd, cascoded pMOS mirror, low-voltage cascode bias, start-up leg that injects into VBN and VBNC until the core conducts |
+| reference | `spice/reference.spice` | weak-inversion nMOS pair 1:8 over rppd, cascoded pMOS mirror, low-voltage cascode bias, start-up leg that injects into VBN and VBNC until the core conducts, 2 pF cap_cmim from VBPC to VDDA |
 | trim_dac | `spice/trim_dac.spice` | cascoded pMOS legs of 56 + 1, 2, 4, 8, 16 units from VBP, each binary leg steered to IDAC or ground by its TRIM pin |
-| master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, transmission-gate steering of BUS to TEST |
+| master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, 20 pF cap_cmim from the fold gate to VDDA against supply ripple, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
 | phase_generator | `spice/phase_generator.spice` | 13 instances of one level_shifter subcircuit from VDDL to VDDA, all-clear interlock, break-before-make BUS steering, make-before-break output steering, PARK for the bus keeper |
 | sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, two-flop synchronisers on TEST_EN and on the release of RST_N |
@@ -82,7 +82,7 @@ that resistor.
 | trim_range, 10 seeds | at least 0 % | 16.9 to 21.6 | 8.8 to 16.0 | 6.8 to 13.0 |
 | temperature_drift | at most 35 % | 19.0 | 19.1 | 18.9 |
 | line_regulation | at most 2 %/V | 1.42 | 1.44 | 1.37 |
-| startup, VDDA 3.6 and 2.7 V | at most 300 us | 181 to 222 | 186 to 233 | 177 to 212 |
+| startup, VDDA 3.6 and 2.7 V | at most 300 us | 185 to 225 | 191 to 237 | 180 to 215 |
 | hold_loop_margin | at least 45 deg | 88.3 (6.19 MHz) | 88.5 (5.31 MHz) | 87.9 (7.30 MHz) |
 | sample_loop_margin | at least 45 deg | 89.8 (0.236 MHz) | 89.8 (0.195 MHz) | 89.7 (0.275 MHz) |
 | sequencer_schedule (own) | none failed | 0 | 0 | 0 |
@@ -90,6 +90,8 @@ that resistor.
 | output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own) | none failed | 0 | 0 | 0 |
+| ripple_master (own), 100 mV on VDDA at 1 MHz and 100 kHz | at most 1 % | 0.27 to 0.50 | 0.33 to 0.68 | 0.25 to 0.38 |
+| ripple_output (own), the same runs | at most 1.5 % | 0.13 to 0.33 | 0.07 to 0.31 | 0.10 to 0.28 |
 | model_agreement, model against the transistor copy run | at most 0.3 pp | 0.017 (0.049 against 0.066) | 0.006 (0.040 against 0.034) | 0.030 (0.056 against 0.086) |
 | model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
 | logic_bench | none failed | 0 | | |
@@ -119,6 +121,25 @@ for that reason it holds drawn_copy_accuracy open (a 'tool:' row in
 `signoff sim signoff/isecop.toml loop` at each corner. The model rows give the
 model's and the transistors' copy errors in parentheses, both without the
 sampled noise.
+
+The ripple rows come from `tb/ripple.sp`, which holds the reference, the trim
+DAC at code 14 and the master mirror as schematics with the bias wire loads of
+`spice/isecop.spice`, and the extracted bank. Its phase lines come from sources
+through 1 kOhm and 20 fF in the phase generator's order and swing to VDDA, as
+the generator's drivers do, and its loads are those of the macro bench. VDDA
+carries a 100 mV sine at 1 MHz or 100 kHz. At both frequencies every cell of a
+run samples at one phase of the ripple, so each row runs the phases 0, 45, 90
+and 135 degrees at the slot boundary, eight runs a corner. The schedule is 12
+slots from 10 us. ripple_master is the master's peak to peak over slots 8 to 11
+against its mean, leaving out 2 us after each slot boundary, and ripple_output
+the worst of B0 to B3 averaged over its first hold interval (slots 5 to 11, one
+interval on each output) against that mean. Steps are at most a fortieth of the
+ripple period. One tt run at 1 MHz took 54 s of analysis beside other runs
+(8129 time points, 81 % of it device load), and a 100 kHz run 31 to 39 s.
+`tb/ripple_ac.sp` gives the transfer from VDDA to each bias line and to the
+master. The start-up and ripple rows come from `signoff sim` at each corner
+after the ripple filter was added, and `doc/design_notes.rst` gives the figures
+before it.
 
 The logic bench (`isecop/logic.py`) runs two Icarus testbenches. The reset
 test (`tb/sequencer_reset_tb.sv`) runs on the RTL and on its gate-level netlist
