@@ -44,6 +44,8 @@ ROW_LABELS = {
     "temperature_drift": "Master drift, -40 to 85 C",
     "line_regulation": "Line regulation, 2.7 to 3.6 V",
     "startup": "Start-up, 100 us ramp, VDDA 2.7 and 3.6 V",
+    "ripple_master": "Master peak to peak, 100 mV on VDDA at 1 MHz and 100 kHz",
+    "ripple_output": "Copy error against the master's mean, the same ripple",
     "hold_loop_margin": "Regulator loop phase margin",
     "sample_loop_margin": "Sampling loop phase margin",
     "model_agreement": "Model against transistors",

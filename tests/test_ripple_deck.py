@@ -1,0 +1,69 @@
+import re
+from pathlib import Path
+
+from isecop import model
+
+ROOT = Path(__file__).resolve().parents[1]
+FIRST_SLOT_S = 10e-6
+SLOTS = 12
+
+
+def deck_lines():
+    return (ROOT / "tb/ripple.sp").read_text().splitlines()
+
+
+def schedule():
+    slots = []
+    for slot in range(SLOTS):
+        pointer = slot % 8
+        drive = tuple(1 <= (pointer - k) % 8 <= 4 for k in range(4))
+        slots.append((FIRST_SLOT_S + slot * model.SLOT_S, pointer, drive))
+    return slots
+
+
+def levels(edges):
+    # the level after each change, with the time it starts to move
+    level = edges[0][1]
+    changes = []
+    for when, new in edges[1:]:
+        if new != level:
+            changes.append((round(when * 1e6, 4), new))
+            level = new
+    return edges[0][1], changes
+
+
+def deck_levels(text):
+    if not text.startswith("PWL("):
+        return int(text), []
+    numbers = re.findall(r"(\S+?)u? (\d)", text[4:-1])
+    points = [(float(when.rstrip("u")), int(level)) for when, level in numbers]
+    first = points[0][1]
+    changes = [(round(points[index][0], 4), points[index + 1][1])
+               for index in range(1, len(points) - 1, 2)]
+    return first, changes
+
+
+def test_phase_lines_follow_the_model_schedule():
+    sources = {}
+    for line in deck_lines():
+        words = line.split(maxsplit=3)
+        if len(words) == 4 and words[1].endswith("_L") and words[0] == "V" + words[1][:-2]:
+            sources[words[1][:-2]] = words[3]
+    expected = model.phase_edges(schedule())
+    assert len(sources) == len(expected) == 49
+    for line, edges in expected.items():
+        assert deck_levels(sources[model.line_port(line)]) == levels(edges), line
+
+
+def test_every_phase_line_swings_to_vdda_through_its_wire():
+    text = "\n".join(deck_lines())
+    for line in model.phase_edges(schedule()):
+        port = model.line_port(line)
+        assert f"B{port} {port}_S 0 V=v(VDDA)*v({port}_L)" in text
+        assert f"X{port} {port}_S {port} phase_wire" in text
+
+
+def test_bank_instance_is_one_line():
+    bank = [line for line in deck_lines() if line.startswith("Xbank ")]
+    assert len(bank) == 1
+    assert bank[0].split()[-1] == "copier_bank"
