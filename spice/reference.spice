@@ -47,8 +47,7 @@ XWN8 N8S VSS cparasitic c=5f
 
 * supply ripple filter
 * VBPC hangs on a 0.25 uA diode (gmid pmos L=8.0 table, gm/ID 3.6) and took
-* 112 mV/V of 1 MHz ripple against VDDA. 2 pF to VDDA cuts that to 26 mV/V
-* and adds about 12 us to start-up.
+* 112 mV/V of 1 MHz ripple against VDDA. 2 pF to VDDA cuts that to 26 mV/V.
 XCBPC VBPC VDDA cap_cmim w=36.5u l=36.5u
 * bottom plate on VDDA, metal5 to substrate 7.1 aF/um2 and 28 aF/um
 XWCBPC VDDA VSS cparasitic c=13.5f
