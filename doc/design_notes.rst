@@ -472,3 +472,11 @@ at ss without any ripple.
 The capacitors add 3 to 5 us to start-up (225 us at tt and 2.7 V against
 222 us, 237 us at ss against 233 us) and leave the line, temperature, DAC,
 trim and loop benches as they were.
+
+The macro bench, run once at tt and once at ss after the fix, gives
+copy_error_pct 0.217 % at tt (0.072 % transient and 0.146 % noise estimate)
+against 0.260 % (0.072 % and 0.188 %), and 0.195 % at ss against 0.242 %. The
+fold capacitor also filters the noise of the reference, DAC and mirror input
+above about 50 kHz, which lowers the noise estimate. The supply current
+(7.01 uA at tt) and the glitch charge (11.1 fC at tt, 11.8 fC at ss) are as
+they were.
