@@ -18,7 +18,7 @@ XWVBPC VBPC 0 cparasitic c=50f
 XWVBN VBN 0 cparasitic c=50f
 XWVBNC VBNC 0 cparasitic c=50f
 
-* 100 mV of ripple, its phase taken at every slot boundary
+* 100 mV amplitude, at the same phase on every slot boundary
 VDDA VDDA 0 SIN({vdd} 0.1 {fripple} 0 0 {phase})
 
 * the trim pins are strapped to the rails, the tester holds TEST at 1.0 V
@@ -29,7 +29,7 @@ ET1 TRIM1 0 VDDA 0 {floor(code/2)-2*floor(code/4)}
 ET0 TRIM0 0 VDDA 0 {code-2*floor(code/2)}
 VTEST TEST 0 1.0
 
-* phase lines in the phase generator's order and gaps, slot s from 10 us + s * 10 us
+* phase lines as isecop.model.phase_edges gives them, slot s from 10 us + s * 10 us
 * Each source gives 0 or 1 and its line swings to VDDA, as the generator's
 * drivers do, so the ripple reaches the switch gates too.
 .subckt phase_wire SOURCE LINE
