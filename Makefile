@@ -14,7 +14,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power model datasheet datasheet-check curves layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple model datasheet datasheet-check curves layout clean
 
 all: sequencer
 
@@ -94,7 +94,7 @@ SHIFTER_COPY := build/runs/shifter_copy
 SHIFTER_FIGURES := copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_gap_max_ns bus_closings \
 	bus_overlap_count gate_order_violations
 
-runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power
+runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple
 
 runs-test: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp test_running
@@ -132,6 +132,15 @@ runs-power: sequencer build/layout/copier_bank.gds
 	  $(RUNS_RECORD) stamp power_up_$$corner && \
 	  $(RUNS_SIM) power_up --corner $$corner --out build/runs/power_up_$$corner && \
 	  $(RUNS_RECORD) record power_up_$$corner power_up power_up_sink_peak_ua power_up_sink_clear_vdda_v \
+	  || exit 1; done
+
+# 300 mV of 1 MHz on VDDA at tt, at the four phases of the ripple rows
+runs-ripple: sequencer build/layout/copier_bank.gds
+	for phase in 0 45 90 135; do \
+	  $(RUNS_RECORD) stamp ripple_300mv_$$phase && \
+	  $(RUNS_SIM) ripple --corner tt --at amplitude=0.3 --at fripple=1e6 --at phase=$$phase \
+	    --out build/runs/ripple_300mv_$$phase && \
+	  $(RUNS_RECORD) record ripple_300mv_$$phase ripple master_pp_pct output_error_pct \
 	  || exit 1; done
 
 # The slowed shifter is a patch on a copy of the project, never on this tree.

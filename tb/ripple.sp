@@ -1,6 +1,6 @@
 ISECOP master path and copier bank with a sine on VDDA
 
-.param vdd=3.3 code=14 fripple=1meg phase=0
+.param vdd=3.3 code=14 fripple=1meg phase=0 amplitude=0.1
 * steps of at most a fortieth of the ripple period, and never over 0.1 us
 .csparam tmax={min(0.1u, 1/(40*fripple))}
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -18,8 +18,8 @@ XWVBPC VBPC 0 cparasitic c=50f
 XWVBN VBN 0 cparasitic c=50f
 XWVBNC VBNC 0 cparasitic c=50f
 
-* 100 mV amplitude, at the same phase on every slot boundary
-VDDA VDDA 0 SIN({vdd} 0.1 {fripple} 0 0 {phase})
+* at the same phase on every slot boundary
+VDDA VDDA 0 SIN({vdd} {amplitude} {fripple} 0 0 {phase})
 
 * the trim pins are strapped to the rails, the tester holds TEST at 1.0 V
 ET4 TRIM4 0 VDDA 0 {floor(code/16)}
