@@ -198,3 +198,87 @@ faults were in verification and in the cost of the whole-macro run.
      - The noise step prints the rppd's thermal part and the estimate without
        it, and the comment is corrected.
      - macro bench post step (noise_rppd_thermal_pct), tests/test_noise.py
+
+Review of the drawn bank and the model
+--------------------------------------
+
+The macro with its drawn bank and its model was read again against the
+specification, with runs of real use at tt (code 14, schematic blocks,
+extracted bank, no mismatch) changed only as each case needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The drawn bank's row was judged on the whole macro bench, whose
+       reference, trim DAC, master mirror and phase generator have no layout,
+       so a row of kind analog could never pass, and its pending reason blamed
+       the tool for doing what its help says.
+     - blocks the release
+     - ``tb/bank.sp`` holds the extracted bank alone. BUS is fed from a source
+       through the mirror's output resistance and capacitance, the phase lines
+       from sources through 1 kOhm at both ends of the phase generator's rows
+       (BUS gap 10 and 100 ns, output overlap 0 and 30 ns), and the worse
+       timing is printed.
+     - drawn_copy_accuracy at tt, ss and ff, loads at 1.0 and 2.0 V
+       (``signoff/copier_bank.toml``)
+   * - 19
+     - ``make sim`` in a fresh clone stopped after 45 s because the bank's GDS,
+       which the models configuration names, was not among its
+       prerequisites. CI ran only ``make test``, which builds it.
+     - the first command a user types fails
+     - ``make sim`` builds the Python environment, the sequencer and the GDS,
+       and says what it runs and how long it takes before it starts.
+     - ``tests/test_readme_commands.py``, which clones the project and
+       checks in make's own trace that each README command builds every
+       file that signoff reads for it
+   * - 20
+     - The output tracks ran side by side at 0.8 um pitch, and OUT3 beside
+       VBP, with 38 fF between neighbours. A 1 V/us load step on OUT1 took
+       about 38 nA from each neighbour while it lasted.
+     - degrades copy accuracy under load steps and ripple
+     - A VSS track runs between BUS, each output and VBP, and between R and
+       BUS. The extraction gives at most 0.44 fF between any two of them,
+       where risers cross tracks.
+     - the coupling table that ``make layout`` prints
+       (``python3 -m isecop.coupling``), given in the README
+   * - 21
+     - 100 mV of 1 MHz on VDDA moved the master 2.76 % peak to peak (27.6 %/V
+       against 1.44 %/V at DC) and the copy error to 1.12 %, because each
+       cell freezes the master at its own phase of the ripple.
+     - degrades copy accuracy beside a switching regulator
+     - The ripple entered at FOLD, the gate of the mirror's pMOS pair, which
+       follows VDDA only through those gates (20 %/V at 1 MHz), and through
+       the n-well junctions on BUS. FOLD and VBPC are decoupled to VDDA with
+       cap_cmim (20 pF and 2 pF), and the mirror's output cascode and TEST
+       pMOS share their BUS drain between two fingers.
+     - ripple_master and ripple_output at tt, ss and ff, 1 MHz and 100 kHz,
+       four phases each; ``tb/ripple_ac.sp`` for the transfer
+   * - 22
+     - At ff, 85 C, 3.6 V and code 14 the reference core device had 38 mV
+       over vdsat, the memory device 63 mV and the mirror input 74 mV. No run
+       had looked at margins with mismatch.
+     - thin margin at a corner edge
+     - The core pair moves to L 4 um with XMNC8 four times wider and VBNC
+       raised, the mirror input is narrower with wider cascodes, and the
+       regulator device narrows to 0.6 um so that the memory drain clears
+       the memory device's vdsat at hot ff.
+     - headroom at tt, ss and ff, four seeds, loads at 1.0 and 2.0 V, codes
+       14 and the one nearest 1.03 uA
+   * - 23
+     - At 200 kHz a first sample into a discharged C_H was still moving at the
+       end of its 5 us slot, so the first round of copies was 3.4 to 4.0 %
+       low. With loads at 1.5 V while VDDA ramps from 0 V the outputs sank up
+       to 49 uA. The datasheet stated neither.
+     - a user is not told the limits
+     - The datasheet gives the CLK range with the time after reset from which
+       the copies hold at each end, the power-up order with the sink current
+       that results, and the supply ripple that the outputs hold under.
+     - recorded runs ``make runs-rate``, ``make runs-power`` and ``make
+       runs-ripple`` (``doc/runs.rst``)
