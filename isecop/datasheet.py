@@ -68,6 +68,9 @@ CLOCK_RATE_RUNS = ("clock_200k_tt", "clock_200k_ss", "clock_50k_ff")
 CLOCK_RATE_FIGURES = ["clock_khz", "copy_error_round1_pct", "copy_error_round2_pct",
                       "valid_after_reset_us"]
 POWER_UP_FIGURES = ["power_up_sink_peak_ua", "power_up_sink_clear_vdda_v"]
+RIPPLE_PHASES = (0, 45, 90, 135)
+RIPPLE_FIGURES = ["master_pp_pct", "output_error_pct"]
+COPY_LIMIT_PCT = 1.5
 TIMING_BENCHES = {"sequencer", "phase_generator"}
 LOGIC_BENCHES = {"logic", "flow"}
 MODEL_BENCHES = {"model", "model_trim"}
@@ -605,6 +608,19 @@ def render(data):
     add(*list_table(["Corner", "Peak sink per output (uA)", "VDDA when under 2 uA (V)", "Run"], rows,
                     [10, 30, 30, 30]))
 
+    heading("Supply ripple", "~")
+    ripple = data["ripple"]
+    par("Each cell freezes the master at the phase of any supply ripple that its sampling edge",
+        "meets, so ripple on VDDA becomes a copy error that does not average out. With a 100 mV",
+        "sine on VDDA at 100 kHz or 1 MHz, sampled at four phases, the master moves at most",
+        f"{ripple['ripple_master']} % peak to peak and the worst output holds within",
+        f"{ripple['ripple_output']} % of the master's mean at every corner (ripple_master and",
+        f"ripple_output, signoff run, {commits['isecop']}). With 300 mV at 1 MHz at tt the master",
+        f"moves {ripple['master_300mv']} % and the worst output is {ripple['output_300mv']} % off",
+        f"(recorded runs ripple_300mv_0 to ripple_300mv_135, commit {ripple['commits']}, ``make",
+        "runs-ripple``), so the outputs " + ("still hold" if ripple["holds_300mv"] else "no longer hold"),
+        "1.5 % there.")
+
     heading("Electrical characteristics", "-")
     isecop = runs["isecop"]
     par("Each figure is the value of its row at the corner, or the range over mismatch seeds,",
@@ -858,6 +874,26 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
         check_recorded(section, title, name, [number(figures["power_up_sink_peak_ua"]) + " uA"])
         data["power_up"].append({"name": name, "commit": f"commit {commit}", "corner": corner,
                                  **{key: number(value) for key, value in figures.items()}})
+
+    data["ripple"] = {}
+    for row in ("ripple_master", "ripple_output"):
+        values = [value.value for value in isecop.values if value.row == row]
+        if not values:
+            raise DatasheetError(f"no {row} figure in the signoff run")
+        data["ripple"][row] = number(max(values))
+    title = "Supply ripple at 300 mV"
+    section = recorded_section(runs_text, title)
+    recorded_ripple = []
+    for phase in RIPPLE_PHASES:
+        name = f"ripple_300mv_{phase}"
+        commit, figures = recorded(root / records_path, name, RIPPLE_FIGURES)
+        check_recorded(section, title, name, [number(figures["output_error_pct"]) + " %"])
+        recorded_ripple.append((commit, figures))
+    worst = max(figures["output_error_pct"] for _, figures in recorded_ripple)
+    data["ripple"].update({
+        "commits": ", ".join(sorted({commit for commit, _ in recorded_ripple})),
+        "master_300mv": number(max(figures["master_pp_pct"] for _, figures in recorded_ripple)),
+        "output_300mv": number(worst), "holds_300mv": worst <= COPY_LIMIT_PCT})
 
     data["rating"] = rating(isecop)
     data["curves"] = curves(root / curves_path, root)
