@@ -46,6 +46,7 @@ ROW_LABELS = {
     "startup": "Start-up, 100 us ramp, VDDA 2.7 and 3.6 V",
     "ripple_master": "Master peak to peak, 100 mV on VDDA at 1 MHz and 100 kHz",
     "ripple_output": "Copy error against the master's mean, the same ripple",
+    "headroom": "Saturation margin, 4 seeds, loads at 1.0 and 2.0 V",
     "hold_loop_margin": "Regulator loop phase margin",
     "sample_loop_margin": "Sampling loop phase margin",
     "model_agreement": "Model against transistors",
