@@ -287,3 +287,42 @@ with the reference's nodes at NaN, and raising the operating point's iteration
 and step limits did not help. The run was then kept as a failure. The patch
 now uses a pMOS of L 2 um and a larger capacitor for the same delay, and the
 operating point converges in dynamic gmin stepping.
+
+Power-up under loads
+~~~~~~~~~~~~~~~~~~~~
+
+The macro bench's fixture runs with VDDA ramped from 0 V to the corner's
+supply in 100 us while every load already stands at 1.5 V behind its 10 kOhm,
+and the trim pins follow VDDA. RST_N is released at 105 us. The deck
+(``tb/runs_power_up.sp``) prints each output's largest sink current during
+the ramp and VDDA when the last output falls under 2 uA for the last time.
+
+Runs power_up_tt, power_up_ss and power_up_ff, made by ``make runs-power`` with
+``signoff sim tb/runs.toml -j 1 --samples 0 power_up --corner C --out build/runs/power_up_C``
+for C in tt, ss and ff. power_up_tt started at commit 2d8bac1, the others at
+eb6ba22, which changes no input of this deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Run
+     - Extracted
+     - Verdict
+   * - power_up_tt (27 C, 3.3 V)
+     - up to 68.9 uA on every output at VDDA 0 V, under 2 uA from VDDA
+       0.867 V
+     - for the datasheet
+   * - power_up_ss (-40 C, 2.7 V, res and cap wcs)
+     - up to 64.1 uA, under 2 uA from VDDA 0.799 V
+     - for the datasheet
+   * - power_up_ff (85 C, 3.6 V, res and cap bcs)
+     - up to 75.7 uA, under 2 uA from VDDA 0.943 V
+     - for the datasheet
+
+All four outputs give the same current to three figures. With VDDA at 0 V an
+output sits a junction drop above it, so nearly all of the load's
+(1.5 V - 0.65 V) / 10 kOhm flows into the output steering's pMOS drain and on
+through its n-well to VDDA. The current stops once VDDA is within a junction
+drop of the load, so a load that never stands more than about 0.6 V above
+VDDA draws none.
