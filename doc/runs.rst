@@ -320,9 +320,10 @@ eb6ba22, which changes no input of this deck.
      - up to 75.7 uA, under 2 uA from VDDA 0.943 V
      - for the datasheet
 
-All four outputs give the same current to three figures. With VDDA at 0 V an
-output sits a junction drop above it, so nearly all of the load's
-(1.5 V - 0.65 V) / 10 kOhm flows into the output steering's pMOS drain and on
-through its n-well to VDDA. The current stops once VDDA is within a junction
-drop of the load, so a load that never stands more than about 0.6 V above
-VDDA draws none.
+All four outputs give the same current to three figures. At VDDA 0 V each
+output stands at 0.81 V at tt, 0.86 V at ss and 0.74 V at ff (1.5 V less the
+load's drop), a forward junction drop that falls with temperature, which fits
+the pMOS drain of the output steering conducting to its n-well on VDDA. These
+runs do not show which junction carries it. The current stops once VDDA is
+within about a junction drop of the load, so a load that never stands more
+than about 0.6 V above VDDA draws none.
