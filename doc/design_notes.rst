@@ -653,3 +653,15 @@ fold capacitor also filters the noise of the reference, DAC and mirror input
 above about 50 kHz, which lowers the noise estimate. The supply current
 (7.01 uA at tt) and the glitch charge (11.1 fC at tt, 11.8 fC at ss) are as
 they were.
+
+CLK period read from the waveform
+---------------------------------
+
+The first run of the clock-rate deck (``tb/runs_clock_rate.sp``) at 200 kHz
+gave copy errors of 480 to 660 % in the last round. The deck takes the CLK
+period from the waveform, because a ``.control`` block cannot read a
+``.param``, and two neighbouring edges found on a 0.1 us time grid gave
+5.0025 us for 5 us. Twelve slots later the master's sample point, 20 ns before
+a slot boundary, had moved 30 ns into the BUS gap, where the master reads
+0.14 uA. The deck now takes the period over ten edges and rounds it to 10 ns,
+and the same run gives 3.8 % in the first round and 0.045 % in the second.
