@@ -9,6 +9,7 @@ T ?=
 VDD ?=
 SEED ?= 7
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_SOURCES := spice tb rtl layout isecop model flow signoff tests Makefile requirements.txt
 SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 
 RAMPS ?= 1u,10m
@@ -65,10 +66,12 @@ pytest: env
 	$(PYTHON) -m pytest -q tests
 
 # the commit of the run, for the datasheet, since signoff's report hashes only
-# the netlists, decks and patches among its inputs
+# the netlists, decks and patches among its inputs; the recorded runs and the
+# documents may change while it runs
 signoff: sequencer build/layout/copier_bank.gds
 	@mkdir -p build/signoff
-	@{ git rev-parse --short=7 HEAD; git status --porcelain --untracked-files=no | sed -n '1s/.*/with uncommitted changes/p'; } \
+	@{ git rev-parse --short=7 HEAD; git status --porcelain --untracked-files=no -- $(SIGNOFF_SOURCES) \
+	  | sed -n '1s/.*/with uncommitted changes/p'; } \
 	  | paste -sd' ' > build/signoff/commit
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
