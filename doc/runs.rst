@@ -368,3 +368,51 @@ The master moves about three times as much as under 100 mV at tt (0.53 %),
 as a linear transfer would, and the worst output stays within half of the
 1.5 % limit. No run was made above 300 mV, which would take VDDA out of its
 range at tt.
+
+CLK rate
+~~~~~~~~
+
+The macro bench's fixture runs with the CLK period as a parameter
+(``tb/runs_clock_rate.sp``) from reset through two rounds, 19.5 periods in all.
+RST_N is released half a period in, so the first slot starts three periods
+from zero. Each output is measured over three hold intervals of four slots:
+A_k after its first sample, B_k after its first sample, and A_k after its
+second. The first two start from a discharged C_H and make the first round,
+the third is the second round. Each is held against the master 20 ns before
+the interval starts. The run prints the worst output of each round and the
+time after RST_N rises from which every output stays within 1.5 % in every
+later interval.
+
+Runs clock_200k_tt (27 C, 3.3 V, commit 2d8bac1), clock_200k_ss (-40 C,
+2.7 V, res and cap wcs, commit eb6ba22) and clock_50k_ff (85 C, 3.6 V, res and
+cap bcs, commit eb6ba22, which changes no input of this deck), made by ``make
+runs-rate`` with ``signoff sim tb/runs.toml -j 1 --samples 0 clock_rate --corner C
+--at period=P --out build/runs/NAME``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Run
+     - Extracted
+     - Verdict
+   * - clock_200k_tt, 5 us slots
+     - first round 3.37 to 3.78 % low, second round 0.0449 % at worst;
+       every output within 1.5 % from 72.5 us after RST_N rises
+     - valid from the second round
+   * - clock_200k_ss, 5 us slots
+     - first round 30.3 to 32.4 % low, second round 0.0827 % at worst; valid
+       from 72.5 us
+     - valid from the second round
+   * - clock_50k_ff, 20 us slots
+     - first round 0.0617 % at worst, second round 0.107 % at worst; valid from
+       130 us, when the last output takes its first copy
+     - valid from the first round
+
+At 200 kHz a first sample from a discharged C_H does not settle within its
+5 us slot, most at ss, where the memory device's gm over C_H is lowest. The
+second sample starts from the first and settles, so the second round holds
+at both corners. At 50 kHz every cell holds for 80 us, and the second round's
+0.107 % at ff, the corner of the fastest droop, stays far from 1.5 %. The
+analysis took 407 s and 429 s at 200 kHz and 550 s at 50 kHz on one ngspice
+thread beside other runs.
