@@ -81,8 +81,8 @@ Their benches are listed in ``tb/runs.toml``, which holds the corners of the
 specification and the blocks of ``signoff/isecop.toml``, with the drawn bank
 extracted, and no row. It is kept out of ``signoff/`` because CI runs every
 configuration there whole and signoff fails a models configuration that has no
-row. ``make runs-test``, ``make runs-clock`` and ``make runs-shifter`` run the
-benches through ``signoff sim`` on one core and keep each run's deck and log
+row. ``make runs-test``, ``make runs-clock``, ``make runs-shifter``, ``make
+runs-rate``, ``make runs-power`` and ``make runs-ripple`` run the benches through ``signoff sim`` on one core and keep each run's deck and log
 under ``build/runs/``. ``make runs`` makes every recorded run. A target fails
 when signoff reports an error or when a run's log lacks one of its figures.
 Each whole-macro run is stamped with the commit it starts at, and its figures
