@@ -287,6 +287,145 @@ and gave no figure until their numerics were changed:
 ``signoff/crossed.toml`` keeps the rows of both benches at those four
 crossings, so CI runs them again.
 
+The master path and copier bank after the headroom and ripple changes
+---------------------------------------------------------------------
+
+The reference's core pair, its cascode bias, the master mirror's input and the
+regulator device of every memory cell were resized for 100 mV of saturation
+margin, and the mirror's fold gate and VBPC were decoupled against supply
+ripple. The benches of those blocks, and the three benches added with the
+changes (headroom, the drawn bank's own bench and ripple), ran again at every
+crossing at commit 5172f61, on the schematic but for the extracted bank, and
+without mismatch. The phase generator and the sequencer did not change, and
+their figures above stand. The macro bench was not run again at the crossings.
+The bank column gives the drawn bank's bench (``tb/bank.sp``), its transient
+copy error alone and the worse of its two phase timings, since its noise step
+holds the master's noise for the three locked corners only. The ripple column
+is one run at 1 MHz and phase 90 degrees, the worst phase at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 8 8 8 11 8 10 9 16 9
+
+   * - Crossing
+     - startup settle_us
+     - temp drift_pct
+     - line regulation_pct_per_v
+     - dac lsb_pct / range_margin_pct
+     - trim trimmed_error_pct
+     - loop sample / hold (deg)
+     - headroom_mv
+     - bank transient at 1.0 / 2.0 V (%), largest glitch (fC)
+     - ripple master_pp / output (%)
+   * - ff_85c_2v7
+     - 191 pass
+     - 15.3 pass
+     - 0.837 pass
+     - 1.62 / 9.05 pass
+     - 0.696 pass
+     - 89.7 / 90.1 pass
+     - 110 pass
+     - 0.0937 / 0.183 pass, glitch 50.5
+     - 0.444 / 0.317 pass
+   * - ss_85c_2v7
+     - 216 pass
+     - 15.7 pass
+     - 0.709 pass
+     - 1.28 / 11.2 pass
+     - 0.293 pass
+     - 89.8 / 90.2 pass
+     - 130 pass
+     - 0.0535 / 0.131 pass, glitch 49.2
+     - 0.528 / 0.293 pass
+   * - ss_m40c_3v6
+     - 178 pass
+     - 15.7 pass
+     - 0.994 pass
+     - 1.28 / 11.2 pass
+     - 0.293 pass
+     - 89.8 / 90.1 pass
+     - 112 pass
+     - 0.113 / 0.150 pass, glitch 46.8
+     - 0.664 / 0.306 pass
+   * - ff_m40c_3v6
+     - 158 pass
+     - 15.3 pass
+     - 1.24 pass
+     - 1.62 / 9.05 pass
+     - 0.696 pass
+     - 89.8 / 90.0 pass
+     - 130 pass
+     - 0.171 / 0.169 pass, glitch 50.2
+     - 0.564 / 0.366 pass
+   * - ss_rc_bcs
+     - 199 pass
+     - 15.1 pass
+     - 0.786 pass
+     - 1.67 / 6.62 pass
+     - 0.0453 pass
+     - 89.8 / 90.0 pass
+     - 137 pass
+     - 0.0801 / 0.174 pass, glitch 48.0
+     - 0.593 / 0.384 pass
+   * - ff_rc_wcs
+     - 178 pass
+     - 15.8 pass
+     - 1.13 pass
+     - 1.25 / 8.70 pass
+     - 0.0430 pass
+     - 89.8 / 90.2 pass
+     - 125 pass
+     - 0.101 / 0.153 pass, glitch 49.8
+     - 0.495 / 0.301 pass
+   * - sf_m40c_2v7
+     - 196 pass
+     - 15.5 pass
+     - 1.21 pass
+     - 1.44 / 19.3 pass
+     - 0.611 pass
+     - 89.8 / 90.1 pass
+     - 119 pass
+     - 0.0805 / 0.172 pass, glitch 49.6
+     - 0.637 / 0.383 pass
+   * - sf_m40c_3v6
+     - 166 pass
+     - 15.4 pass
+     - 1.21 pass
+     - 1.44 / 19.3 pass
+     - 0.611 pass
+     - 89.8 / 90.1 pass
+     - 120 pass
+     - 0.132 / 0.163 pass, glitch 48.8
+     - 0.605 / 0.360 pass
+   * - fs_m40c_2v7
+     - 199 pass
+     - 15.6 pass
+     - 1.03 pass
+     - 1.42 / 20.3 pass
+     - 0.435 pass
+     - 89.8 / 90.1 pass
+     - 115 pass
+     - 0.0834 / 0.175 pass, glitch 49.2
+     - 0.645 / 0.399 pass
+   * - fs_m40c_3v6
+     - 169 pass
+     - 15.5 pass
+     - 1.03 pass
+     - 1.42 / 20.3 pass
+     - 0.435 pass
+     - 89.8 / 90.1 pass
+     - 116 pass
+     - 0.144 / 0.159 pass, glitch 47.1
+     - 0.614 / 0.377 pass
+
+Every figure meets its row. Only the largest glitch of the drawn bank's bench
+goes past the 50 fC of the stretch row, by 0.5 fC at ff_85c_2v7 and 0.2 fC at
+ff_m40c_3v6, with the loads at 2.0 V and the phase generator's largest
+allowed output overlap of 30 ns. The stretch row is held on the macro bench,
+where the phase generator gives an overlap of 1 to 3 ns, so nothing gates on
+it, and it is listed here as found. trim_range keeps 6.6 % at ss_rc_bcs, the
+least of the crossings, and the headroom 110 mV at ff_85c_2v7.
+
 Runs
 ----
 
@@ -299,6 +438,14 @@ crossings, separated by commas, and ``C`` is one crossing::
    signoff sim signoff/crossed.toml sequencer --corner C --samples 0
    signoff sim signoff/crossed.toml loop --corner X --samples 0
    signoff sim signoff/crossed.toml macro --corner X --samples 0 -j 8
+
+and, for the master path and the copier bank after the headroom and ripple
+changes::
+
+   signoff sim signoff/crossed.toml startup temp line loop --corner X --samples 0
+   signoff sim signoff/crossed.toml dac trim --corner X --samples 0 --at temp=27 --at vdd=3.3
+   signoff sim signoff/crossed.toml headroom bank --corner X --samples 0 --at vload=1.0,2.0
+   signoff sim signoff/crossed.toml ripple --corner X --samples 0 --at fripple=1e6 --at phase=90
 
 The loop runs were made from a copy of this configuration with the same
 corners and cells, before the bench was added to it.
