@@ -59,17 +59,18 @@ echo "memory_ua = $&cell_ua"
 """
 
 # Short-circuit current noise of the master at BUS, A^2/Hz at code 14, from
-# .noise of reference, trim DAC and master_mirror.spice (keeper taken out) with
-# BUS held at 1.01 V through a noiseless 100 kOhm. The master at code 14 is the
-# first value, in uA; the spectrum is scaled to the cell's current, so the
-# master keeps its relative noise.
+# .noise of reference, trim DAC and master_mirror.spice with the keeper open and
+# BUS held at a sampling cell's voltage through a noiseless 100 kOhm. The master
+# at code 14 is the first value, in uA; the spectrum is scaled to the cell's
+# current, so the master keeps its relative noise. Written by
+# python3 -m isecop.master_port, which also gives tb/bank.sp its port values.
 MASTER_NOISE = {
-    "tt": (0.994157, ((1, 9.882514e-21), (10, 9.620672e-22), (100, 9.560250e-23), (1e3, 1.074104e-23),
-                      (1e4, 1.982078e-24), (1e5, 6.938718e-25), (1e6, 6.255656e-25), (1e7, 1.578934e-25))),
-    "ss": (0.723667, ((1, 6.551724e-21), (10, 6.387521e-22), (100, 6.362234e-23), (1e3, 7.235130e-24),
-                      (1e4, 1.372414e-24), (1e5, 4.881692e-25), (1e6, 4.448626e-25), (1e7, 1.123020e-25))),
-    "ff": (1.30332, ((1, 1.347204e-20), (10, 1.308198e-21), (100, 1.296729e-22), (1e3, 1.446605e-23),
-                     (1e4, 2.627374e-24), (1e5, 9.045110e-25), (1e6, 8.101905e-25), (1e7, 2.054166e-25))),
+    "tt": (1.00206, ((1, 1.033310e-20), (10, 1.006620e-21), (100, 1.001020e-22), (1000, 1.126700e-23),
+                     (10000, 1.964490e-24), (100000, 2.346900e-25), (1e+06, 1.106150e-25), (1e+07, 1.232490e-25))),
+    "ss": (0.753616, ((1, 7.035550e-21), (10, 6.859800e-22), (100, 6.834350e-23), (1000, 7.782070e-24),
+                      (10000, 1.384650e-24), (100000, 1.550130e-25), (1e+06, 8.231560e-26), (1e+07, 9.224700e-26))),
+    "ff": (1.30527, ((1, 1.405120e-20), (10, 1.365740e-21), (100, 1.354990e-22), (1000, 1.514450e-23),
+                     (10000, 2.616430e-24), (100000, 3.437590e-25), (1e+06, 1.408640e-25), (1e+07, 1.554430e-25))),
 }
 
 CONTROL = """

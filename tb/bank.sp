@@ -21,17 +21,16 @@ XMBP VBP VBP VDDA VDDA sg13_hv_pmos w=70u l=70u ng=70
 XWVBP VBP 0 cparasitic c=50f
 
 * master at BUS
-* 1.00 uA is the trim target, which code 14 gives at tt (0.994 uA in an
-* operating point of reference, trim DAC and master_mirror.spice into one
-* sampling cell, BUS at 1.011 V). The same point gives 0.724 uA at ss and
-* 1.303 uA at ff, whose temperatures are not the trim's 27 C. The output
-* resistance and capacitance at BUS come from an .ac of that master path with
-* BUS held at the same voltage and the keeper taken out, read at 1 kHz and 1 MHz:
-*   tt 119 GOhm 5.44 fF, ss 142 GOhm 5.78 fF, ff 35.4 GOhm 5.24 fF.
+* 1.00 uA is the trim target, which code 14 gives at tt (1.002 uA into a
+* sampling cell, BUS at 1.013 V). The same point gives 0.754 uA at ss and
+* 1.305 uA at ff, whose temperatures are not the trim's 27 C. The output
+* resistance and capacitance at BUS, with the keeper open and BUS held where a
+* sampling cell holds it, come from python3 -m isecop.master_port:
+*   tt 135 GOhm 4.79 fF, ss 142 GOhm 4.96 fF, ff 58 GOhm 4.69 fF.
 * The corners differ in VDDA (ss 2.7 V, tt 3.3 V, ff 3.6 V), which picks the set.
 .param imaster=1u
-.param rbus={vdd < 3.0 ? 142e9 : (vdd > 3.45 ? 35.4e9 : 119e9)}
-.param cbus={vdd < 3.0 ? 5.78f : (vdd > 3.45 ? 5.24f : 5.44f)}
+.param rbus={vdd < 3.0 ? 142e9 : (vdd > 3.45 ? 58e9 : 135e9)}
+.param cbus={vdd < 3.0 ? 4.96f : (vdd > 3.45 ? 4.69f : 4.79f)}
 IMASTER VDDA BUS {imaster}
 RMASTER VDDA BUS {rbus}
 XCMASTER BUS 0 cparasitic c={cbus}

@@ -159,3 +159,18 @@ def test_bank_deck_feeds_the_cell_from_the_bench_source():
     assert "Xref" not in deck and "Xmir" not in deck
     assert "noise v(Xcell.G) IMASTER" in deck
     assert "wrdata transfer.txt transfer" in deck
+
+
+def test_master_port_table_reads_back_as_the_noise_table():
+    from isecop import master_port
+    values = {"rout_gohm": 135.0, "cout_ff": 4.79, "bus_v": 1.013, "master_ua": 1.00206,
+              **{f"density_{index}": 10.0 ** (-20 - index) for index in range(8)}}
+    text = master_port.table_text({"tt": values, "ff": {**values, "master_ua": 2.0}})
+    namespace = {}
+    exec(text[:text.index("}") + 1], namespace)
+    table = namespace["MASTER_NOISE"]
+    assert table["tt"][0] == pytest.approx(1.00206)
+    assert table["ff"][0] == 2.0
+    assert [point[0] for point in table["tt"][1]] == list(master_port.FREQUENCIES)
+    assert table["tt"][1][3][1] == pytest.approx(1e-23)
+    assert "* tt 135 GOhm 4.79 fF" in text

@@ -65,35 +65,35 @@ the estimated wire loads of `spice/isecop.spice`. copy_error_pct adds a
 three-sigma estimate of the sampled thermal noise, from `.noise` of a sampling
 cell, to the transient error, because ngspice devices are silent in a
 transient. The noise step also prints the thermal noise of the reference's
-rppd alone (noise_rppd_thermal_pct, 0.025 % at tt) and the estimate without
+rppd alone (noise_rppd_thermal_pct, 0.021 % at tt) and the estimate without
 that resistor.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| function_typical, copy_error_pct | at most 1.5 % | 0.260 (0.072 transient + 0.188 noise estimate) | | |
-| function_corners, copy_error_pct | at most 1.5 % | 0.260 | 0.242 | 0.264 |
-| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.269 to 0.304 | 0.254 to 0.328 | 0.247 to 0.303 |
-| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.295 to 0.361 | 0.292 to 0.377 | 0.301 to 0.349 |
-| supply_current | at most 15 uA | 7.01 | | |
-| handover_glitch (stretch) | at most 50 fC | 11.1 | 11.8 | 11.4 |
-| trimmed_master, 10 seeds | at most 3 % | 0.14 to 0.77 | 0.01 to 0.64 | 0.02 to 0.78 |
-| untrimmed_spread (reported), 10 seeds | | 0.2 to 3.7 | 6.5 to 12.5 | 8.8 to 16.3 |
-| trim_lsb, 10 seeds | at most 2 % | 1.41 to 1.53 | 1.28 to 1.38 | 1.59 to 1.72 |
-| trim_range, 10 seeds | at least 0 % | 16.9 to 21.6 | 8.8 to 16.0 | 6.8 to 13.0 |
-| temperature_drift | at most 35 % | 19.0 | 19.1 | 18.9 |
-| line_regulation | at most 2 %/V | 1.42 | 1.44 | 1.37 |
-| startup, VDDA 3.6 and 2.7 V | at most 300 us | 185 to 225 | 191 to 237 | 180 to 215 |
-| hold_loop_margin | at least 45 deg | 88.3 (6.19 MHz) | 88.5 (5.31 MHz) | 87.9 (7.30 MHz) |
-| sample_loop_margin | at least 45 deg | 89.8 (0.236 MHz) | 89.8 (0.195 MHz) | 89.7 (0.275 MHz) |
+| function_typical, copy_error_pct | at most 1.5 % | 0.214 (0.068 transient + 0.146 noise estimate) | | |
+| function_corners, copy_error_pct | at most 1.5 % | 0.214 | 0.175 | 0.222 |
+| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.221 to 0.254 | 0.211 to 0.255 | 0.201 to 0.256 |
+| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.292 to 0.359 | 0.291 to 0.375 | 0.299 to 0.348 |
+| supply_current | at most 15 uA | 7.04 | | |
+| handover_glitch (stretch) | at most 50 fC | 11.2 | 11.9 | 11.4 |
+| trimmed_master, 10 seeds | at most 3 % | 0.02 to 0.74 | 0.02 to 0.55 | 0.04 to 0.85 |
+| untrimmed_spread (reported), 10 seeds | | 0.8 to 6.7 | 4.6 to 13.9 | 9.6 to 20.9 |
+| trim_lsb, 10 seeds | at most 2 % | 1.41 to 1.56 | 1.26 to 1.39 | 1.60 to 1.77 |
+| trim_range, 10 seeds | at least 0 % | 14.2 to 21.4 | 7.5 to 18.1 | 2.8 to 12.7 |
+| temperature_drift | at most 35 % | 15.5 | 15.7 | 15.3 |
+| line_regulation | at most 2 %/V | 0.93 | 0.99 | 0.84 |
+| startup, VDDA 3.6 and 2.7 V | at most 300 us | 173 to 200 | 178 to 212 | 169 to 191 |
+| hold_loop_margin | at least 45 deg | 90.1 (4.90 MHz) | 90.1 (4.69 MHz) | 90.1 (5.48 MHz) |
+| sample_loop_margin | at least 45 deg | 89.8 (0.238 MHz) | 89.8 (0.200 MHz) | 89.8 (0.279 MHz) |
 | sequencer_schedule (own) | none failed | 0 | 0 | 0 |
 | bus_gap (own) | 10 to 100 ns | 26.2 to 26.4 | 22.8 to 23.0 | 31.8 to 31.9 |
 | output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own) | none failed | 0 | 0 | 0 |
-| headroom (own), 4 seeds, vload 1.0 and 2.0 V | at least 100 mV | 124.6 to 130.7 | 106.7 to 115.6 | 109.3 to 115.8 |
-| ripple_master (own), 100 mV on VDDA at 1 MHz and 100 kHz | at most 1 % | 0.27 to 0.50 | 0.33 to 0.68 | 0.25 to 0.38 |
-| ripple_output (own), the same runs | at most 1.5 % | 0.13 to 0.33 | 0.07 to 0.31 | 0.10 to 0.28 |
-| model_agreement, model against the transistor copy run | at most 0.3 pp | 0.017 (0.049 against 0.066) | 0.006 (0.040 against 0.034) | 0.030 (0.056 against 0.086) |
+| headroom (own), 4 seeds, vload 1.0 and 2.0 V | at least 100 mV | 124.6 to 130.7 | 107.5 to 115.6 | 109.3 to 115.8 |
+| ripple_master (own), 100 mV on VDDA at 1 MHz and 100 kHz, four phases | at most 1 % | 0.34 to 0.53 | 0.41 to 0.70 | 0.30 to 0.42 |
+| ripple_output (own), the same runs | at most 1.5 % | 0.15 to 0.33 | 0.10 to 0.32 | 0.14 to 0.29 |
+| model_agreement, model against the transistor copy run | at most 0.3 pp | 0.014 (0.049 against 0.063) | 0.00004 (0.0152 against 0.0152) | 0.029 (0.055 against 0.084) |
 | model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
 | logic_bench | none failed | 0 | | |
 | logic_reset | none unknown | 0 | | |
@@ -111,10 +111,8 @@ driving cell's hold node is set through 100 MOhm to the voltage that it took
 when it sampled. The bench runs at code 14 and at the code that brings the
 master nearest 1.03 uA at the corner's own temperature and supply (16 at tt,
 31 at ss, where no code reaches it, and 0 at ff), and prints the device with
-the least margin. Its figures come from `signoff sim signoff/isecop.toml
-headroom` at each corner after the master path and the regulator were resized
-for it (design notes, saturation margins), and so do the figures of that
-section, which the next `make signoff` carries into this table.
+the least margin. The master path and the regulator were resized for it
+(design notes, saturation margins).
 
 The loop rows give the phase margin with the unity-gain frequency in
 parentheses. `tb/loop.sp` builds one schematic memory cell from its three parts
@@ -125,11 +123,11 @@ unity-gain frequency is within 4 % of gm/C of the memory device over the hold
 node (0.244 MHz at tt, printed as sample_unity_estimate_hz), because the
 capacitance at the cascode drain and BUS adds a little to C_H.
 
-Every figure in the table but drawn_copy_accuracy comes from `make signoff`,
-which ran `signoff run` whole on `signoff/copier_bank.toml`,
-`signoff/crossed.toml` and `signoff/isecop.toml` at commit 5815215 (the isecop
-configuration took 32 minutes on 8 cores, beside other runs, and passed with
-its four faults caught). Where a row has samples or loads, the range covers all
+Every figure in the table comes from `make signoff`, which ran `signoff run`
+whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
+`signoff/isecop.toml` at commit eb6ba22, and each configuration ended in
+SIGNOFF PASS. The isecop configuration's rows took 38 minutes on 8 cores
+beside other runs. Where a row has samples or loads, the range covers all
 its runs. The macro rows of `signoff/isecop.toml` simulate the bank extracted
 and the other blocks schematic, and signoff labels them schematic because not
 every block is drawn. The unity-gain frequencies of the loop rows come from
@@ -150,9 +148,9 @@ generator's rows: a BUS gap of 10 ns with no output overlap, and a BUS gap of
 measurement are those of the macro bench. The noise step feeds a sampling cell
 from the same source and adds the master's current noise at BUS, taken from
 `.noise` of the master path at each corner and stated in `isecop/noise.py`.
-The figures below come from `signoff run signoff/copier_bank.toml` at a15d63e, which ended
-in SIGNOFF PASS. One tt run took 32 s of CPU for both timings and its noise
-step.
+The figures below come from the same `make signoff` at eb6ba22. One run takes
+27 to 29 s of analysis for both timings, and its noise step a few seconds
+more.
 
 | Corner, vload | gap 10 ns, transient | gap 100 ns, transient | glitch, 10 and 100 ns | noise estimate | copy_error_pct |
 |---|---|---|---|---|---|
