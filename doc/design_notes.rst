@@ -377,9 +377,14 @@ noise from a table in ``isecop/noise.py``. The table is the short-circuit
 current noise at BUS from ``.noise`` of the master path at code 14 at each
 corner, with BUS held at 1.01 V through a noiseless 100 kOhm, scaled to the
 cell's current. ngspice gives the transfer from BUS current to the hold node in
-the same noise run. At tt the estimate is 0.192 % (0.064 % from the cell, 0.181
+the same noise run. At tt the estimate was 0.192 % (0.064 % from the cell, 0.181
 % from the master), against 0.188 % from the macro bench with the master path
-as transistors.
+as transistors. The table was first typed in from hand runs. It now comes from
+``python3 -m isecop.master_port``, which also gives the bench its port values,
+and was taken again once the fold capacitor of the ripple fix had filtered the
+master's noise. With the new table the estimate at tt is 0.148 % (0.064 % from
+the cell, 0.133 % from the master), against 0.146 % from the macro bench in the
+same state.
 
 Saturation margins at hot ff
 ----------------------------

@@ -73,7 +73,7 @@ that resistor.
 | function_typical, copy_error_pct | at most 1.5 % | 0.214 (0.068 transient + 0.146 noise estimate) | | |
 | function_corners, copy_error_pct | at most 1.5 % | 0.214 | 0.175 | 0.222 |
 | copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.221 to 0.254 | 0.211 to 0.255 | 0.201 to 0.256 |
-| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.292 to 0.359 | 0.291 to 0.375 | 0.299 to 0.348 |
+| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.248 to 0.314 | 0.234 to 0.318 | 0.264 to 0.312 |
 | supply_current | at most 15 uA | 7.04 | | |
 | handover_glitch (stretch) | at most 50 fC | 11.2 | 11.9 | 11.4 |
 | trimmed_master, 10 seeds | at most 3 % | 0.02 to 0.74 | 0.02 to 0.55 | 0.04 to 0.85 |
@@ -123,8 +123,8 @@ unity-gain frequency is within 4 % of gm/C of the memory device over the hold
 node (0.244 MHz at tt, printed as sample_unity_estimate_hz), because the
 capacitance at the cascode drain and BUS adds a little to C_H.
 
-Every figure in the table comes from `make signoff`, which ran `signoff run`
-whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
+Every figure in the table but drawn_copy_accuracy comes from `make signoff`,
+which ran `signoff run` whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
 `signoff/isecop.toml` at commit eb6ba22, and each configuration ended in
 SIGNOFF PASS. The isecop configuration's rows took 38 minutes on 8 cores
 beside other runs. Where a row has samples or loads, the range covers all
@@ -138,8 +138,8 @@ sampled noise.
 drawn_copy_accuracy is judged on `tb/bank.sp`, which holds the extracted copier
 bank alone, because a row of kind analog needs every block of its bench drawn.
 BUS is fed with 1.00 uA from a current source through the master mirror's
-output resistance and capacitance at the corner (119 GOhm and 5.44 fF at tt,
-from an `.ac` of the master path), and the mirror's bus keeper is copied at its
+output resistance and capacitance at the corner (135 GOhm and 4.79 fF at tt,
+from `python3 -m isecop.master_port`), and the mirror's bus keeper is copied at its
 sizes and driven by PARK. The 48 phase lines come from sources through 1 kOhm
 and 20 fF, with the phase generator's edge order and the macro's slot
 schedule. Each run takes the schedule twice, at both ends of the phase
@@ -148,24 +148,25 @@ generator's rows: a BUS gap of 10 ns with no output overlap, and a BUS gap of
 measurement are those of the macro bench. The noise step feeds a sampling cell
 from the same source and adds the master's current noise at BUS, taken from
 `.noise` of the master path at each corner and stated in `isecop/noise.py`.
-The figures below come from the same `make signoff` at eb6ba22. One run takes
-27 to 29 s of analysis for both timings, and its noise step a few seconds
-more.
+The figures below, and the row's in the table above, come from `signoff run
+signoff/copier_bank.toml` at commit 94f5efc, which ended in SIGNOFF PASS,
+after the port values and the master's noise were taken again from the
+resized and decoupled master path. One run takes 27 to 29 s of analysis for
+both timings, and its noise step a few seconds more.
 
 | Corner, vload | gap 10 ns, transient | gap 100 ns, transient | glitch, 10 and 100 ns | noise estimate | copy_error_pct |
 |---|---|---|---|---|---|
-| tt, 1.0 V | 0.103 | 0.089 | 5.0 and 35.4 fC | 0.192 | 0.295 |
-| tt, 2.0 V | 0.094 | 0.169 | 18.5 and 48.5 fC | 0.192 | 0.361 |
-| ss, 1.0 V | 0.062 | 0.077 | 3.4 and 33.6 fC | 0.216 | 0.292 |
-| ss, 2.0 V | 0.088 | 0.161 | 18.9 and 48.7 fC | 0.216 | 0.377 |
-| ff, 1.0 V | 0.129 | 0.098 | 6.3 and 36.8 fC | 0.172 | 0.301 |
-| ff, 2.0 V | 0.103 | 0.177 | 19.7 and 49.7 fC | 0.172 | 0.349 |
+| tt, 1.0 V | 0.100 | 0.087 | 5.0 and 35.3 fC | 0.148 | 0.248 |
+| tt, 2.0 V | 0.092 | 0.166 | 18.7 and 48.6 fC | 0.148 | 0.314 |
+| ss, 1.0 V | 0.059 | 0.075 | 3.3 and 33.5 fC | 0.159 | 0.234 |
+| ss, 2.0 V | 0.086 | 0.160 | 19.0 and 48.6 fC | 0.159 | 0.318 |
+| ff, 1.0 V | 0.127 | 0.096 | 6.4 and 36.8 fC | 0.137 | 0.264 |
+| ff, 2.0 V | 0.100 | 0.175 | 19.9 and 49.8 fC | 0.137 | 0.312 |
 
 copy_error_pct adds the noise estimate to the worse of the two transient
-errors. Copy errors are in percent. With the master at what code 14 gives at
-ss and ff (0.724 and 1.303 uA, `signoff sim signoff/copier_bank.toml macro
---corner ss --at imaster=0.724u`) copy_error_pct is 0.296 to 0.352 % at ss and
-0.293 to 0.334 % at ff.
+errors. Copy errors are in percent. The bench feeds 1.00 uA at every corner,
+where code 14 gives 0.754 uA at ss and 1.305 uA at ff.
+
 The ripple rows come from `tb/ripple.sp`, which holds the reference, the trim
 DAC at code 14 and the master mirror as schematics with the bias wire loads of
 `spice/isecop.spice`, and the extracted bank. Its phase lines come from sources
