@@ -585,12 +585,13 @@ def render(data):
 
     heading("CLK rate", "~")
     rates = data["clock_rate"]
-    par("The copies hold 1.5 % with CLK from 50 to 200 kHz. The lower end is set by droop over",
-        "the four slots that a cell holds, and the upper end by the first sample after reset,",
-        "which starts from a discharged C_H and does not settle within a 5 us slot. That first",
-        "round of copies is low, and the outputs are valid from the second round on. The recorded",
-        "runs below (extracted bank, ``make runs-rate``) give the worst output of each round and",
-        "the time after RST_N rises from which every output stays within 1.5 %.")
+    par("The copies hold 1.5 % with CLK from 50 to 200 kHz, the range that the recorded runs",
+        "below cover (extracted bank, ``make runs-rate``). At 200 kHz the first sample after reset",
+        "starts from a discharged C_H and does not settle within its 5 us slot, so the first round",
+        "of copies is low and the outputs are valid from the second round on. At 50 kHz every",
+        "cell holds for 80 us, and its droop stays far inside the limit. The table gives the worst",
+        "output of each round and the time after RST_N rises from which every output stays within",
+        "1.5 %.")
     rows = [[f"{run['clock_khz']} kHz", run["corner"], run["copy_error_round1_pct"],
              run["copy_error_round2_pct"], run["valid_after_reset_us"],
              f"{run['name']}, {run['commit']}"] for run in rates]
