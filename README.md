@@ -211,24 +211,27 @@ the violations left after detailed routing and each corner's worst setup or
 hold slack from the flow's reports, in about 2 minutes. Hold sets both slacks,
 because the 10 us clock leaves about 8 us of setup slack.
 
-One tt macro run logged 451 s of analysis on one ngspice thread in the
-`signoff run` above (KLU, gear, reltol 1e-4, steps of at most 0.1 us, eight
+One tt macro run logged 445 s of analysis on one ngspice thread in the
+`make signoff` above (KLU, gear, reltol 1e-4, steps of at most 0.1 us, eight
 runs side by side with other runs on the machine), and the 27 macro runs of the
-models configuration 203 minutes, against 868 s for one run with the sequencer
+models configuration 237 minutes, against 868 s for one run with the sequencer
 as kit transistors and 150 s aimed at. The phase generator holds 436 of the
 run's 580 transistors, and most time points fall in the 40 ns after each CLK
 edge, where its gates switch in turn. The shortfall stands in `signoff/pending`
 (macro_cpu), and `doc/design_notes.rst` gives the profile and the attempts.
-The sequencer bench takes 102 to 110 s of CPU at each corner and the phase
-generator bench 152 to 208 s, in the same run.
+The sequencer bench takes 98 to 107 s of CPU at each corner and the phase
+generator bench 124 to 156 s, in the same run.
 
 The crossed corners of `doc/crossed_corners.rst` (process against the other
 ends of the temperature and supply ranges, against the opposite resistor and
 capacitor corners, and the skewed sf and fs corners) ran every block's bench
 once outside CI. `signoff/crossed.toml` reruns in CI the two benches that once
-stopped there. The recorded runs outside CI (supply ramps, test mode with CLK
-running and stopped, CLK stopped for 1 ms, one slowed level shifter) are in
-`doc/runs.rst`.
+stopped there. The master path and the bank ran again at every crossing after
+the headroom and ripple changes, with the headroom, bank and ripple benches,
+and met every row. The recorded runs outside CI (supply ramps, test mode with
+CLK running and stopped, CLK stopped for 1 ms, one slowed level shifter, CLK
+at 200 and 50 kHz, a power-up under loads already at 1.5 V, 300 mV of ripple)
+are in `doc/runs.rst`.
 
 ## Model
 
