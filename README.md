@@ -407,7 +407,7 @@ run it.
 | `model/` | real-number SystemVerilog model, one module a block, and its Icarus testbenches |
 | `flow/` | OpenROAD flow configuration, SDC and step scripts of the sequencer |
 | `layout/` | gdstk script of the copier bank and its picture |
-| `isecop/` | sizing tables, ngspice and tool runners, trim procedure, standard-cell netlist writer, sampled-noise step, model, model_trim, logic and flow benches, curves and datasheet generator |
+| `isecop/` | sizing tables, ngspice and tool runners, trim procedure, standard-cell netlist writer, sampled-noise step, the master port values of the bank bench, track couplings of the drawn bank, model, model_trim, logic and flow benches, curves and datasheet generator |
 | `tests/` | pytest, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the specification's limits, `pending` |
 | `doc/` | datasheet and its curves, design review, design notes, recorded runs, layout picture |
