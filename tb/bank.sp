@@ -27,10 +27,9 @@ XWVBP VBP 0 cparasitic c=50f
 * resistance and capacitance at BUS, with the keeper open and BUS held where a
 * sampling cell holds it, come from python3 -m isecop.master_port:
 *   tt 135 GOhm 4.79 fF, ss 142 GOhm 4.96 fF, ff 58 GOhm 4.69 fF.
-* The corners differ in VDDA (ss 2.7 V, tt 3.3 V, ff 3.6 V), which picks the set.
-.param imaster=1u
-.param rbus={vdd < 3.0 ? 142e9 : (vdd > 3.45 ? 58e9 : 135e9)}
-.param cbus={vdd < 3.0 ? 4.96f : (vdd > 3.45 ? 4.69f : 4.79f)}
+* The least resistance and the most capacitance stand at every corner. 58 GOhm
+* at 1 V takes 17 pA, 0.002 % of the master, so the spread moves no figure.
+.param imaster=1u rbus=58e9 cbus=4.96f
 IMASTER VDDA BUS {imaster}
 RMASTER VDDA BUS {rbus}
 XCMASTER BUS 0 cparasitic c={cbus}

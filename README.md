@@ -138,8 +138,9 @@ sampled noise.
 drawn_copy_accuracy is judged on `tb/bank.sp`, which holds the extracted copier
 bank alone, because a row of kind analog needs every block of its bench drawn.
 BUS is fed with 1.00 uA from a current source through the master mirror's
-output resistance and capacitance at the corner (135 GOhm and 4.79 fF at tt,
-from `python3 -m isecop.master_port`), and the mirror's bus keeper is copied at its
+output resistance and capacitance, the least resistance and the most
+capacitance of the three corners (58 GOhm and 4.96 fF, from `python3 -m
+isecop.master_port`), and the mirror's bus keeper is copied at its
 sizes and driven by PARK. The 48 phase lines come from sources through 1 kOhm
 and 20 fF, with the phase generator's edge order and the macro's slot
 schedule. Each run takes the schedule twice, at both ends of the phase
