@@ -73,7 +73,7 @@ that resistor.
 | function_typical, copy_error_pct | at most 1.5 % | 0.214 (0.068 transient + 0.146 noise estimate) | | |
 | function_corners, copy_error_pct | at most 1.5 % | 0.214 | 0.175 | 0.222 |
 | copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.221 to 0.254 | 0.211 to 0.255 | 0.201 to 0.256 |
-| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.248 to 0.314 | 0.234 to 0.318 | 0.264 to 0.312 |
+| drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.248 to 0.314 | 0.234 to 0.319 | 0.264 to 0.311 |
 | supply_current | at most 15 uA | 7.04 | | |
 | handover_glitch (stretch) | at most 50 fC | 11.2 | 11.9 | 11.4 |
 | trimmed_master, 10 seeds | at most 3 % | 0.02 to 0.74 | 0.02 to 0.55 | 0.04 to 0.85 |
@@ -150,19 +150,19 @@ measurement are those of the macro bench. The noise step feeds a sampling cell
 from the same source and adds the master's current noise at BUS, taken from
 `.noise` of the master path at each corner and stated in `isecop/noise.py`.
 The figures below, and the row's in the table above, come from `signoff run
-signoff/copier_bank.toml` at commit 94f5efc, which ended in SIGNOFF PASS,
-after the port values and the master's noise were taken again from the
-resized and decoupled master path. One run takes 27 to 29 s of analysis for
-both timings, and its noise step a few seconds more.
+signoff/copier_bank.toml` at commit 871663e, which ended in SIGNOFF PASS, with
+the port values and the master's noise taken from the resized and decoupled
+master path. One run took 37 to 39 s of analysis for both timings beside other
+runs, and its noise step a few seconds more.
 
 | Corner, vload | gap 10 ns, transient | gap 100 ns, transient | glitch, 10 and 100 ns | noise estimate | copy_error_pct |
 |---|---|---|---|---|---|
 | tt, 1.0 V | 0.100 | 0.087 | 5.0 and 35.3 fC | 0.148 | 0.248 |
 | tt, 2.0 V | 0.092 | 0.166 | 18.7 and 48.6 fC | 0.148 | 0.314 |
 | ss, 1.0 V | 0.059 | 0.075 | 3.3 and 33.5 fC | 0.159 | 0.234 |
-| ss, 2.0 V | 0.086 | 0.160 | 19.0 and 48.6 fC | 0.159 | 0.318 |
+| ss, 2.0 V | 0.086 | 0.160 | 19.0 and 48.6 fC | 0.159 | 0.319 |
 | ff, 1.0 V | 0.127 | 0.096 | 6.4 and 36.8 fC | 0.137 | 0.264 |
-| ff, 2.0 V | 0.100 | 0.175 | 19.9 and 49.8 fC | 0.137 | 0.312 |
+| ff, 2.0 V | 0.100 | 0.175 | 19.9 and 49.8 fC | 0.137 | 0.311 |
 
 copy_error_pct adds the noise estimate to the worse of the two transient
 errors. Copy errors are in percent. The bench feeds 1.00 uA at every corner,
