@@ -162,6 +162,134 @@ cores, every one of its 27 macro runs giving a figure. In the fresh-clone
 ``.ci/run`` at commit eb00a2a the same tt run logged 420 s, the 27 macro runs
 187 minutes and the drawn bank's 6 another 40, and CI took 2593 s.
 
+Phase generator with a short edge sequence
+------------------------------------------
+
+The phase generator holds most of the macro run's cost: 436 transistors, 332
+of them VDDA logic, and about 25 nodes that switch one after another after a
+CLK edge. The second design keeps the interlock at VDDA, where it reads the
+phase lines themselves, and removes what the sequencer or a passive part can
+do instead. Its parts are:
+
+=====================  ==========================================================
+Part                   Function
+=====================  ==========================================================
+level shifters (14)    SAMPLE[7:0], DRIVE[3:0], TEST and VALID from VDDL to VDDA,
+                       a latch of two hv nMOS and two cross-coupled hv pMOS
+                       behind a VDDL inverter, read at its two latch nodes
+cell steering (8)      the BUS steering latch, PB and PB_N, and PG and PG_N of one
+                       cell, one subcircuit
+all-clear              free, high while every PB_N and TEST_HB is high
+admission              ready = free AND VALID, delayed by an RC of rppd and
+                       cap_cmim (about 30 ns) on its rising edge only, gives clear
+keeper                 PARK = free AND NOT clear
+output steering (4)    one DRIVE shifter a pair, enabled only while PARK and the
+                       arm latch are high, and four drivers that close fast and
+                       open slowly
+supply monitor         an hv nMOS with its gate on VDDL against a weak pull-up,
+                       giving vddl_ok, and the arm latch
+=====================  ==========================================================
+
+VALID is a new sequencer output, high while exactly one of SAMPLE[7:0] and
+TEST is high. It is decoded from the output flip-flops, so it is the one
+output not taken straight from a flop. Every use below tolerates its
+hazards, which last well under a nanosecond.
+
+Normal slot boundary
+~~~~~~~~~~~~~~~~~~~~
+
+At a rising CLK edge the old cell's SAMPLE falls and the new cell's rises.
+In the old cell PG falls first (PG = s AND NOT PB_N, read from the shifter's
+complementary node), then the BUS steering latch opens, because it is held
+closed while PG is high. PB falls, then PB_N and PG_N rise together
+(PG_N = NOR(PG, PB)), so the dummy turns on only after the gate switch is
+open. When the last PB_N rises, free rises and PARK rises two stages later.
+
+ready starts the RC. Its node charges through rppd and a pMOS and is
+discharged at once by an nMOS when ready falls, so clear falls without delay
+and only a rising clear is late. The RC node is linear and no switching gate
+is long, which the starved delay of the first design was not. The BUS gap is
+the RC's time to the inverter threshold, about 0.6 RC, plus six gate delays.
+With 30 ns of RC it is expected near 20 ns at tt and between 14 and 30 ns over
+the corners, against the limits of 10 and 100 ns. The rppd and cap_cmim
+spreads (about 10% each) move it by at most 20%.
+
+When clear rises, clear_n falls. PARK falls two stages after clear_n, and the
+new cell's latch closes PB three stages after it, so the keeper lets go of BUS
+before the cell takes it. PB rises, PG_N falls one stage later and PG rises
+one stage after that (through PB_N), so the dummy is off before the gate
+switch closes. The closed latch drops free, ready and clear.
+
+The outputs change inside the BUS gap. The DRIVE shifter of a pair can flip
+only while its enable (PARK AND armed) is high, so a cell's output steering
+closes only once every BUS steering, its own included, is open. The shifter
+then switches the four output drivers of the pair. Each driver closes its
+steering with a strong device and opens it with a weak one, so the incoming
+output steering conducts before the outgoing one stops (make-before-break),
+and the overlap is the difference of those two edges. If the enable falls
+while a shifter is still flipping, the latch finishes the flip by itself.
+
+The sequence after a CLK edge is about 17 nodes long: the VDDL inverter, two
+latch nodes, PG, the BUS latch, PB, PB_N, two gates of the all-clear, ready,
+the RC, clear_n, clear, the new BUS latch, PB, PB_N and PG. The output
+steering switches in parallel with the RC.
+
+Test mode, CLK stopped and reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+TEST is admitted like a cell: the TEST steering latch closes with clear and
+opens when TEST falls, and VALID stays high across the change. With CLK
+stopped nothing moves, the sampling cell goes on sampling and the other cells
+hold. In reset SAMPLE and TEST are low, so VALID is low, clear stays low and
+PARK holds the master on the keeper.
+
+Two cells on BUS
+~~~~~~~~~~~~~~~~
+
+Admission needs VALID, so a state of the flip-flops with two or more of
+SAMPLE and TEST set admits nothing, and neither does the all-zero state. The
+sequencer's next state is always one-hot or zero (SAMPLE follows the pointer),
+so a power-up state with two bits set lasts until the first CLK edge. A
+hazard on VALID cannot admit a cell either, because a rising clear needs ready
+high for the whole RC delay, and a falling hazard only restarts the RC. At a
+normal boundary VALID's hazard comes at the CLK edge, before free rises.
+
+VDDL lost and restored
+~~~~~~~~~~~~~~~~~~~~~~
+
+With VDDL below the monitor's threshold (an hv nMOS threshold, 0.5 to 0.8 V
+over the corners), vddl_ok is low. The SAMPLE, TEST and VALID shifters are
+then held at their low state by a reset device on one latch node, so every
+gate switch, BUS steering and TEST steering opens through the normal order,
+clear stays low and PARK holds the master. The arm latch is cleared, so the
+DRIVE shifters cannot flip and each pair keeps the output steering it had.
+
+When VDDL returns, the held shifters leave their low state only when their
+input drives them, and the flops' power-up state is whatever it is. Nothing
+is admitted until VALID is high. The arm latch is set by VALID, so the output
+steering follows DRIVE only from the first state with exactly one bit set, or
+after a reset followed by the first sample. Each output therefore stays on its
+cell until the sequencer is consistent again, and the first round after the
+return refreshes every cell.
+
+Level-shifter skew
+~~~~~~~~~~~~~~~~~~
+
+The interlock reads the phase lines at VDDA, so skew between shifters moves
+edges but cannot reorder them. A short bench prints the largest delay
+difference between any two shifters at each corner with 4 mismatch samples,
+which must stay under a third of the smallest BUS gap.
+
+Expected cost
+~~~~~~~~~~~~~
+
+About 360 transistors against 436: 102 in the shifters, 160 in the cell
+steering, 32 in the output drivers and about 70 in the all-clear, TEST
+steering, admission, keeper and monitor. With no starved delay, request chain or long switching
+gate, the macro bench is expected to run at ngspice's default truncation
+tolerance again, which took about 1.65 times fewer time points on the first
+design but stopped in its clear delay.
+
 Hold nodes at the start
 -----------------------
 
