@@ -282,3 +282,64 @@ extracted bank, no mismatch) changed only as each case needs.
        that results, and the supply ripple that the outputs hold under.
      - recorded runs ``make runs-rate``, ``make runs-power`` and ``make
        runs-ripple`` (``doc/runs.rst``)
+
+Review of the second phase generator
+------------------------------------
+
+The plan of the phase generator with a short edge sequence (design notes) was
+read by one reviewer who had only the specification and that plan. The
+reviewer worked the cases through with small kit decks of their own sizing
+(a shifter, the admission RC, a DRIVE latch) at the corners and with six
+mismatch seeds. The gap, the shifter delays at nominal VDDL, the gate, dummy
+and keeper order, two-hot and empty states, and TEST entry and exit held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - The admission RC gives clear 17 to 28 ns after ready over the
+       corners, and nothing ties the outgoing output steering's slow opening
+       to it. An output overlap near 20 ns would leave the incoming cell on
+       its own output when its BUS steering closes. A weak opening device
+       (0.3/8 um) took 4.9 to 11.5 ns over temperature.
+     - thin margin
+     - The opening devices are sized for an overlap under 10 ns at every
+       corner, well inside the smallest gap, and the phase generator bench
+       counts every instant at which a cell's output steering and its BUS
+       steering are closed together.
+     - output_bus_violations in phase_order, three corners and the crossed
+       corners
+   * - 30
+     - Power-up with RST_N high and the flops at SAMPLE[A0] alone with
+       DRIVE[0] selecting A0: VALID is high, so the arm latch sets, pair 0
+       moves onto A0 and clear then puts A0 on BUS while it drives OUT0,
+       until the first CLK edge or for good with CLK stopped.
+     - degrades a figure after power-up or VDDL return
+     - VALID also requires DRIVE to select the twin of the sampling cell.
+     - the logic bench from every power-up state of the slot register
+   * - 31
+     - VDDL ramping at ss: the monitor trips at 0.68 V but a shifter flips
+       only near 0.92 V. With mismatch the SAMPLE shifter flipped up to
+       0.87 us after the VALID shifter, so clear rose with no SAMPLE line high,
+       PARK fell and BUS had no sink.
+     - degrades a figure on a VDDL ramp
+     - The VALID shifter's input devices are half the width of the others,
+       so it needs more VDDL to flip than any SAMPLE, TEST or DRIVE shifter.
+     - the skew bench's VDDL ramp with 4 mismatch samples at each corner;
+       the recorded VDDL runs
+   * - 32
+     - With its enable low the DRIVE shifter is a dynamic latch, since only
+       its cross-coupled pMOS regenerate. With VDDL lost at ff, 85 C the low
+       node leaked to 2.9 V in 1 ms with short pMOS, both drivers of a pair
+       then took the same state, and a half-level node drew 42 uA through its
+       reader. A flip cut short by the enable does not finish.
+     - blocks the release with short pMOS
+     - Weak cross-coupled nMOS make the DRIVE shifter a static latch.
+     - the recorded VDDL loss run at tt; a 100 ms hold of the DRIVE latch at
+       ff, 85 C in the skew bench

@@ -28,10 +28,7 @@ vdrive1 drive1_src VSS pwl(0u 0 2.5u 0 2.505u {vddl} 6.5u {vddl} 6.505u 0)
 vdrive2 drive2_src VSS pwl(0u 0 3.5u 0 3.505u {vddl} 7.5u {vddl} 7.505u 0)
 vdrive3 drive3_src VSS pwl(0u 0 4.5u 0 4.505u {vddl} 8.5u {vddl} 8.505u 0)
 vtest test_src VSS pwl(0u 0 8.5u 0 8.505u {vddl} 10.5u {vddl} 10.505u 0)
-
-* time points through every input edge, drive nothing; without them the run at
-* sf, -40 C and 2.7 V stopped with timestep too small as the inputs switched
-VSTEPS STEPS VSS PWL(0 0 499n 0 500n 0 501n 0 502n 0 503n 0 504n 0 505n 0 506n 0 507n 0 1u 0) r=0
+vvalid valid_src VSS pwl(0u 0 0.5u 0 0.505u {vddl})
 
 rsample0 sample0_src SAMPLE0 1k
 rsample1 sample1_src SAMPLE1 1k
@@ -46,9 +43,10 @@ rdrive1 drive1_src DRIVE1 1k
 rdrive2 drive2_src DRIVE2 1k
 rdrive3 drive3_src DRIVE3 1k
 rtest test_src TEST 1k
+rvalid valid_src VALID 1k
 
 xpg VDDA VDDL VSS SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7
-+ DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST
++ DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST VALID
 + PG_A0 PG_A0_N PB_A0 PB_A0_N PO_A0 PO_A0_N PG_A1 PG_A1_N PB_A1 PB_A1_N PO_A1 PO_A1_N
 + PG_A2 PG_A2_N PB_A2 PB_A2_N PO_A2 PO_A2_N PG_A3 PG_A3_N PB_A3 PB_A3_N PO_A3 PO_A3_N
 + PG_B0 PG_B0_N PB_B0 PB_B0_N PO_B0 PO_B0_N PG_B1 PG_B1_N PB_B1 PB_B1_N PO_B1 PO_B1_N
@@ -109,8 +107,9 @@ xload_thb TEST_HB VSS cparasitic c=25f
 xload_park PARK VSS cparasitic c=25f
 
 .save v(VDDA) v(VDDL) i(vvdda) v(PARK)
-.save v(SAMPLE1) v(DRIVE0) v(TEST) v(xpg.sample1_on) v(xpg.drive0_on) v(xpg.test_on)
+.save v(SAMPLE1) v(TEST) v(xpg.s1) v(xpg.t)
 .save v(PG_A0) v(PG_A1) v(PG_A2) v(PG_A3) v(PG_B0) v(PG_B1) v(PG_B2) v(PG_B3)
+.save v(PG_A0_N) v(PG_A1_N) v(PG_A2_N) v(PG_A3_N) v(PG_B0_N) v(PG_B1_N) v(PG_B2_N) v(PG_B3_N)
 .save v(PB_A0) v(PB_A1) v(PB_A2) v(PB_A3) v(PB_B0) v(PB_B1) v(PB_B2) v(PB_B3)
 .save v(PO_A0) v(PO_A1) v(PO_A2) v(PO_A3) v(PO_B0) v(PO_B1) v(PO_B2) v(PO_B3)
 .save v(TEST_H)
@@ -132,18 +131,25 @@ compose holder values 0 1 2 3 4 5 6 7 8 8 0 1
 compose pattern values 0 1 2 3 4 5 6 7 0 0 0 1
 let slots = length(holder)
 
-* level shifter delay, worst edge of three shifters
+* level shifter delay, worst edge of two shifters
+* A DRIVE shifter flips only inside a BUS gap, so it has no delay of its own here.
 let shift = 0
-foreach line sample1 drive0 test
-  foreach edge rise fall
-    let d = -1
-    meas tran d trig v($line) val=$&halfl $edge=1 targ v(xpg.{$line}_on) val=$&half $edge=1
-    if d < 0
-      let shift = 1
-    end
-    if d > shift
-      let shift = d
-    end
+foreach edge rise fall
+  let d = -1
+  meas tran d trig v(sample1) val=$&halfl $edge=1 targ v(xpg.s1) val=$&half $edge=1
+  if d < 0
+    let shift = 1
+  end
+  if d > shift
+    let shift = d
+  end
+  let d = -1
+  meas tran d trig v(test) val=$&halfl $edge=1 targ v(xpg.t) val=$&half $edge=1
+  if d < 0
+    let shift = 1
+  end
+  if d > shift
+    let shift = d
   end
 end
 let level_shift_delay_ns = shift * 1e9
@@ -249,26 +255,30 @@ let flag = (none gt half)
 let output_undriven_count = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 let count = v(TEST_H) gt half
 let early = 0 * v(VDDA)
+let dummy = 0 * v(VDDA)
 let mixed = 0 * v(VDDA)
 foreach cell a0 a1 a2 a3 b0 b1 b2 b3
   let count = count + (v(pb_{$cell}) gt half)
   let early = early + (v(pg_{$cell}) gt half) * (v(pb_{$cell}) lt half)
+  let dummy = dummy + (v(pg_{$cell}) gt half) * (v(pg_{$cell}_n) gt half)
   let mixed = mixed + (v(po_{$cell}) gt half) * (v(pb_{$cell}) gt half)
 end
 let flag = (count gt 1.5)
 let bus_overlap_count = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 let flag = (early gt 0.5)
 let gate_order_violations = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
+let flag = (dummy gt 0.5)
+let dummy_order_violations = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 let flag = (mixed gt 0.5)
 let output_bus_violations = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
-print output_undriven_count bus_overlap_count gate_order_violations output_bus_violations
+print output_undriven_count bus_overlap_count gate_order_violations dummy_order_violations output_bus_violations
 
 * every closing of BUS and every handover must be seen once
 let flag = (bus gt half)
 let closings = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 let sequence_errors = abs(closings - 11) + abs(handovers - 9)
 print sequence_errors
-let order_errors = output_undriven_count + bus_overlap_count + gate_order_violations + output_bus_violations + sequence_errors
+let order_errors = output_undriven_count + bus_overlap_count + gate_order_violations + dummy_order_violations + output_bus_violations + sequence_errors
 print order_errors
 
 * PARK high with a steering closed
