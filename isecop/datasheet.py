@@ -96,6 +96,7 @@ SEQUENCER_FUNCTIONS = {
     "SAMPLE": "cell s samples the master while SAMPLE[s] is high (A0 to A3, then B0 to B3)",
     "DRIVE": "OUT_k is driven by A_k while DRIVE[k] is high, otherwise by B_k",
     "TEST": "test mode, BUS steered to the TEST pin",
+    "VALID": "exactly one of SAMPLE and TEST is high, decoded from their flip-flops",
 }
 
 

@@ -24,6 +24,7 @@ module isecop (
   logic [7:0] sample;
   logic [3:0] drive;
   logic test;
+  logic valid;
 
   // master path
   reference reference (.temp_c(temp_c), .vdda_v(vdda_v), .unit_ua(unit_ua));
@@ -31,10 +32,12 @@ module isecop (
   master_mirror master_mirror (.idac_ua(idac_ua), .test(test), .bus_ua(bus_ua), .test_ua(test_ua));
 
   // refresh
-  sequencer sequencer (.CLK(CLK), .RST_N(RST_N), .TEST_EN(TEST_EN), .SAMPLE(sample), .DRIVE(drive), .TEST(test));
+  sequencer sequencer (.CLK(CLK), .RST_N(RST_N), .TEST_EN(TEST_EN), .SAMPLE(sample), .DRIVE(drive), .TEST(test),
+                       .VALID(valid));
 
+  // the phase generator admits no cell to BUS while VALID is low
   copier_bank copier_bank (
-      .sample(sample), .drive(drive), .bus_ua(bus_ua),
+      .sample(valid ? sample : 8'b0), .drive(drive), .bus_ua(bus_ua),
       .out0_v(out0_v), .out1_v(out1_v), .out2_v(out2_v), .out3_v(out3_v),
       .out0_ua(out0_ua), .out1_ua(out1_ua), .out2_ua(out2_ua), .out3_ua(out3_ua));
 

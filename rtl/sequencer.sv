@@ -4,7 +4,8 @@ module sequencer (
     input  logic       TEST_EN,
     output logic [7:0] SAMPLE,
     output logic [3:0] DRIVE,
-    output logic       TEST
+    output logic       TEST,
+    output logic       VALID
 );
 
     logic       reset_meta;
@@ -60,5 +61,10 @@ module sequencer (
                 pointer <= pointer + 3'd1;
             end
         end
+
+    // decoded rather than registered, so that a power-up state with two or more
+    // of SAMPLE and TEST set is flagged from time zero and not one slot late
+    wire [8:0] selected = {SAMPLE, TEST};
+    assign VALID = (selected != '0) && ((selected & (selected - 9'd1)) == '0);
 
 endmodule

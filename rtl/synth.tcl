@@ -22,8 +22,8 @@ opt_clean -purge
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
-# registered outputs only
-select -assert-none o:* %ci1 o:* %d t:sg13g2_dfrbp* %d
+# registered outputs only, but for the decoded VALID
+select -assert-none o:* o:VALID %d %ci1 o:* %d t:sg13g2_dfrbp* %d
 
 check -assert
 stat -liberty $liberty

@@ -39,6 +39,7 @@ module logic_tb;
     wire [7:0] sample = dut.sample;
     wire [3:0] drive = dut.drive;
     wire       test = dut.test;
+    wire       valid = dut.valid;
 
     always begin
         #(PERIOD / 2);
@@ -48,7 +49,7 @@ module logic_tb;
     always @(posedge CLK) last_rise = $realtime;
 
     // the phases change only on a rising CLK edge or with RST_N
-    always @(sample or drive or test) begin
+    always @(sample or drive or test or valid) begin
         events++;
         if (RST_N === 1'b1 && $realtime != last_rise && $realtime != 0)
             fail($sformatf("phases changed %0t ns after the last rising CLK edge", $realtime - last_rise));
@@ -56,7 +57,7 @@ module logic_tb;
 
     task automatic fail(string what);
         failures++;
-        $display("FAIL at %0t ns: %s (SAMPLE %b DRIVE %b TEST %b)", $time, what, sample, drive, test);
+        $display("FAIL at %0t ns: %s (SAMPLE %b DRIVE %b TEST %b VALID %b)", $time, what, sample, drive, test, valid);
     endtask
 
     task automatic verify(bit good, string what);
@@ -114,7 +115,7 @@ module logic_tb;
     task automatic normal_slots(int count);
         repeat (count) begin
             slot_edge();
-            verify(sample == 8'(1 << next_cell) && !test,
+            verify(sample == 8'(1 << next_cell) && !test && valid,
                    $sformatf("slot of cell %0d: SAMPLE %b", next_cell, sample));
             verify(test_ua == 0.0, "TEST pin carries current outside test mode");
             check_outputs($sformatf("slot of cell %0d", next_cell));
@@ -129,7 +130,7 @@ module logic_tb;
         repeat (count) begin
             slot_edge();
             master = dut.master_mirror.ratio * dut.idac_ua;
-            verify(sample == 8'b0 && test, $sformatf("test slot before cell %0d", next_cell));
+            verify(sample == 8'b0 && test && valid, $sformatf("test slot before cell %0d", next_cell));
             verify(test_ua > master * (1 - TOLERANCE) && test_ua < master * (1 + TOLERANCE),
                    $sformatf("test slot: TEST pin %g uA against a master of %g uA", test_ua, master));
             check_outputs($sformatf("test slot before cell %0d", next_cell));
@@ -140,7 +141,7 @@ module logic_tb;
     task automatic release_slots();
         repeat (SYNC_SLOTS) begin
             slot_edge();
-            verify(sample == 8'b0 && drive == 4'b0 && !test, "phases left reset before the synchroniser let go");
+            verify(sample == 8'b0 && drive == 4'b0 && !test && !valid, "phases left reset before the synchroniser let go");
             check_outputs("reset release");
         end
         @(negedge CLK);
@@ -172,10 +173,10 @@ module logic_tb;
         in_reset();
         RST_N = 1'b0;
         #SETTLE;
-        verify(sample == 8'b0 && drive == 4'b0 && !test, "phases in reset");
+        verify(sample == 8'b0 && drive == 4'b0 && !test && !valid, "phases in reset");
         clock_on = 1'b1;
         #(3 * PERIOD);
-        verify(sample == 8'b0 && drive == 4'b0 && !test, "phases in reset with CLK running");
+        verify(sample == 8'b0 && drive == 4'b0 && !test && !valid, "phases in reset with CLK running");
         check_outputs("reset");
         @(negedge CLK);
         #(PERIOD / 4) RST_N = 1'b1;
@@ -213,7 +214,7 @@ module logic_tb;
         #(PERIOD / 4) RST_N = 1'b0;
         in_reset();
         #1;
-        verify(sample == 8'b0 && drive == 4'b0 && !test, "phases after reset asserted mid-slot");
+        verify(sample == 8'b0 && drive == 4'b0 && !test && !valid, "phases after reset asserted mid-slot");
         check_outputs("reset asserted mid-slot");
         #(2 * PERIOD);
         @(negedge CLK);

@@ -20,7 +20,7 @@ XW IN VSS cparasitic c=20f
 
 Xseq VDDL 0 CLK RST_N TEST_EN
 + SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7
-+ DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST sequencer
++ DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST VALID sequencer
 
 * supply
 VDDL VDDL 0 {vddl}
@@ -56,9 +56,10 @@ XLD1 DRIVE1 VDDL 0 shifter_input
 XLD2 DRIVE2 VDDL 0 shifter_input
 XLD3 DRIVE3 VDDL 0 shifter_input
 XLT TEST VDDL 0 shifter_input
+XLV VALID VDDL 0 shifter_input
 
 .control
-save v(VDDL) v(CLK) v(TEST_EN) v(TEST) VDDL#branch
+save v(VDDL) v(CLK) v(TEST_EN) v(TEST) v(VALID) VDDL#branch
 save v(SAMPLE0) v(SAMPLE1) v(SAMPLE2) v(SAMPLE3) v(SAMPLE4) v(SAMPLE5) v(SAMPLE6) v(SAMPLE7)
 save v(DRIVE0) v(DRIVE1) v(DRIVE2) v(DRIVE3)
 tran 100n 124u 0 1u
@@ -66,7 +67,8 @@ rusage all
 
 * expected slots: the cell sampled (8 for none), the slot whose drive pattern
 * holds and test; slot 0 is reset, slots 1 and 2 are the reset synchroniser,
-* slot 8 is test and slot 12 is the wrap, which the run ends 4 us into
+* slot 8 is test and slot 12 is the wrap, which the run ends 4 us into; VALID
+* is expected high where exactly one of SAMPLE and TEST is
 compose sampled values 8 8 8 0 1 2 3 4 8 5 6 7 0
 compose pattern values 0 0 0 0 1 2 3 4 5 5 6 7 0
 compose testing values 0 0 0 0 0 0 0 0 1 0 0 0 0
@@ -83,10 +85,14 @@ if time[length(time) - 1] > stop - 1e-9
 end
 
 let index = 0
-foreach line SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7 DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST
+foreach line SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7 DRIVE0 DRIVE1 DRIVE2 DRIVE3 TEST VALID
   let before = 0
   let rises = 0
   let falls = 0
+  let dips = 0
+  let flag = v($line) gt half
+  let low = 1 - flag
+  let steps = length(flag)
   let n = 0
   while n < slots
     * expected level in slot n
@@ -99,6 +105,9 @@ foreach line SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7 DRI
     end
     if index = 12
       let want = testing[n]
+    end
+    if index = 13
+      let want = ((sampled[n] lt 8) + testing[n]) eq 1
     end
 
     * level just after the slot's edge and at its end
@@ -132,17 +141,30 @@ foreach line SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7 DRI
       let rises = rises + want
       let falls = falls + before
     end
+
+    * VALID is decoded from several flops, so it may dip at a boundary where
+    * it stays high, for under 1 ns
+    if index = 13 and n > 0 and want and before
+      let start = n * 10e-6 - 0.5e-6
+      let finish = n * 10e-6 + 0.5e-6
+      let dip = -1
+      meas tran dip integ low from=$&start to=$&finish
+      let checks = checks + 1
+      if dip ge 0 and dip lt 1e-9
+        let passes = passes + 1
+      end
+      let inside = (time[1,steps-1] gt start) * (time[1,steps-1] lt finish)
+      let dips = dips + mean((flag[1,steps-1] lt flag[0,steps-2]) * inside) * (steps - 1)
+    end
     let before = want
     let n = n + 1
   end
 
-  * no other edges on the line
-  let flag = v($line) gt half
-  let steps = length(flag)
+  * no other edges on the line but those dips
   let up = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
   let down = mean(flag[1,steps-1] lt flag[0,steps-2]) * (steps - 1)
   let checks = checks + 1
-  if abs(up - rises) < 0.5 and abs(down - falls) < 0.5
+  if abs(up - rises - dips) < 0.5 and abs(down - falls - dips) < 0.5
     let passes = passes + 1
   end
   let index = index + 1

@@ -5,7 +5,8 @@ module sequencer_cosim (
     input  TEST_EN,
     output SAMPLE0, SAMPLE1, SAMPLE2, SAMPLE3, SAMPLE4, SAMPLE5, SAMPLE6, SAMPLE7,
     output DRIVE0, DRIVE1, DRIVE2, DRIVE3,
-    output TEST
+    output TEST,
+    output VALID
 );
 
     // scalar ports, because d_cosim matches nodes to ports bit by bit in order
@@ -15,7 +16,8 @@ module sequencer_cosim (
         .TEST_EN(TEST_EN),
         .SAMPLE({SAMPLE7, SAMPLE6, SAMPLE5, SAMPLE4, SAMPLE3, SAMPLE2, SAMPLE1, SAMPLE0}),
         .DRIVE({DRIVE3, DRIVE2, DRIVE1, DRIVE0}),
-        .TEST(TEST)
+        .TEST(TEST),
+        .VALID(VALID)
     );
 
 endmodule

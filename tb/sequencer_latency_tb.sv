@@ -12,6 +12,7 @@ module sequencer_latency_tb;
     logic [7:0] SAMPLE;
     logic [3:0] DRIVE;
     logic       TEST;
+    logic       VALID;
 
     logic [7:0] sampled = '0;
     logic [7:0] sampling = '0;

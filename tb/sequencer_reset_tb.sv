@@ -15,6 +15,7 @@ module sequencer_reset_tb;
     logic [7:0] SAMPLE;
     logic [3:0] DRIVE;
     logic       TEST;
+    logic       VALID;
 
     int in_reset = -1;
     int after_release = -1;
@@ -24,9 +25,9 @@ module sequencer_reset_tb;
     always #(PERIOD / 2) CLK = ~CLK;
 
     function automatic int unknowns();
-        logic [12:0] outputs = {TEST, DRIVE, SAMPLE};
+        logic [13:0] outputs = {VALID, TEST, DRIVE, SAMPLE};
         int count = 0;
-        for (int k = 0; k < 13; k++)
+        for (int k = 0; k < 14; k++)
             if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) count++;
         return count;
     endfunction
@@ -38,7 +39,7 @@ module sequencer_reset_tb;
         repeat (RESET_SLOTS) @(posedge CLK);
         #SETTLE;
         in_reset = unknowns();
-        $display("in reset: TEST DRIVE SAMPLE = %b %b %b", TEST, DRIVE, SAMPLE);
+        $display("in reset: VALID TEST DRIVE SAMPLE = %b %b %b %b", VALID, TEST, DRIVE, SAMPLE);
 
         // release between edges
         @(negedge CLK);
@@ -48,7 +49,7 @@ module sequencer_reset_tb;
             @(posedge CLK);
             #SETTLE;
             after_release += unknowns();
-            $display("after release: TEST DRIVE SAMPLE = %b %b %b", TEST, DRIVE, SAMPLE);
+            $display("after release: VALID TEST DRIVE SAMPLE = %b %b %b %b", VALID, TEST, DRIVE, SAMPLE);
         end
 
         $display("unknown outputs: %0d in reset, %0d after release", in_reset, after_release);

@@ -27,7 +27,7 @@ def refused(capsys):
 # result line
 
 def test_result_line_gives_both_counts():
-    output = "in reset: TEST DRIVE SAMPLE = 0 0000 00000000\nunknown outputs: 3 in reset, 12 after release\n"
+    output = "in reset: VALID TEST DRIVE SAMPLE = 0 0 0000 00000000\nunknown outputs: 3 in reset, 12 after release\n"
     assert logic.parse(output, "rtl") == (3, 12)
 
 
@@ -117,3 +117,66 @@ def test_missing_model_file_fails(project, monkeypatch):
     monkeypatch.setattr(logic, "MODEL", (project / "isecop.sv",))
     with pytest.raises(logic.LogicError, match="isecop.sv is missing"):
         logic.bench(project)
+
+
+# power-up states without a reset
+
+def faulty_rtl(tmp_path, old, new):
+    text = (ROOT / "rtl" / "sequencer.sv").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "sequencer.sv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_powerup_line_gives_failing_states():
+    output = f"FAIL power-up SAMPLE 00000011 ...\npower-up states: {logic.POWERUP_STATES} checked, 5 failing\n"
+    assert logic.parse_powerup(output, "rtl") == 5
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "power-up states: 8192 checked\n",
+    "power-up states: 100 checked, 0 failing\n",
+    f"power-up states: {logic.POWERUP_STATES} checked, x failing\n",
+    f"power-up states: {logic.POWERUP_STATES} checked, 0 failing\n" * 2,
+])
+def test_powerup_line_missing_or_garbled(output):
+    with pytest.raises(logic.LogicError):
+        logic.parse_powerup(output, "rtl")
+
+
+@pytest.mark.parametrize("view", logic.VIEWS)
+def test_every_powerup_state_passes(project, view):
+    assert logic.powerup(view, project) == 0
+
+
+def test_powerup_counts_valid_high_with_two_cells(project, monkeypatch):
+    # VALID as any of SAMPLE and TEST passes every bench that starts from reset
+    rtl = faulty_rtl(project, "assign VALID = (selected != '0) && ((selected & (selected - 9'd1)) == '0);",
+                     "assign VALID = selected != '0;")
+    monkeypatch.setattr(logic, "RTL", rtl)
+    assert logic.simulate("rtl", project) == (0, 0)
+    assert logic.bench(project) == 0
+    # every state with two or more of SAMPLE and TEST set: 2 * (512 - 1 - 9) * 8
+    assert logic.powerup("rtl", project) == 8032
+
+
+def test_powerup_counts_a_second_cell_carried_on(project, monkeypatch):
+    # a next state that keeps the previous SAMPLE shifted on is one-hot from reset only
+    rtl = faulty_rtl(project, "SAMPLE  <= 8'b1 << pointer;", "SAMPLE  <= (8'b1 << pointer) | {SAMPLE[6:0], 1'b0};")
+    monkeypatch.setattr(logic, "RTL", rtl)
+    assert logic.bench(project) == 0
+    assert logic.powerup("rtl", project) > 0
+
+
+def test_netlist_flop_without_state_fails():
+    netlist = (ROOT / logic.NETLIST).read_text()
+    with pytest.raises(logic.LogicError, match="cannot load"):
+        logic.flop_loads(netlist.replace(".Q(pointer[0])", ".Q(spare)"))
+
+
+def test_netlist_flop_left_out_fails():
+    netlist = (ROOT / logic.NETLIST).read_text()
+    with pytest.raises(logic.LogicError, match="other than sg13g2_dfrbp"):
+        logic.flop_loads(netlist.replace("sg13g2_dfrbpq_1", "sg13g2_dlhq_1", 1))

@@ -37,7 +37,7 @@ whole-macro run simulates it as its Magic extraction.
 | master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, 20 pF cap_cmim from the fold gate to VDDA against supply ripple, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
 | phase_generator | `spice/phase_generator.spice` | 13 instances of one level_shifter subcircuit from VDDL to VDDA, all-clear interlock, break-before-make BUS steering, make-before-break output steering, PARK for the bus keeper |
-| sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, two-flop synchronisers on TEST_EN and on the release of RST_N |
+| sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, VALID decoded from SAMPLE and TEST, two-flop synchronisers on TEST_EN and on the release of RST_N |
 
 ## Ports
 
@@ -187,9 +187,9 @@ master. The start-up and ripple rows come from `signoff sim` at each corner
 after the ripple filter was added, and `doc/design_notes.rst` gives the figures
 before it.
 
-The logic bench (`isecop/logic.py`) runs two Icarus testbenches. The reset
+The logic bench (`isecop/logic.py`) runs three Icarus testbenches. The reset
 test (`tb/sequencer_reset_tb.sv`) runs on the RTL and on its gate-level netlist
-from `make sequencer`. It counts the SAMPLE, DRIVE and TEST bits that are X or
+from `make sequencer`. It counts the SAMPLE, DRIVE, TEST and VALID bits that are X or
 Z while RST_N is asserted with CLK running and after each of the three rising
 CLK edges that follow the release (two for the reset synchroniser and the first
 slot), and reports the sum as logic.reset_unknowns. The self-checking bench
@@ -200,8 +200,24 @@ mid-slot, CLK stopped in a normal and in a test slot, and a reset mid-slot, it
 checks in every slot that SAMPLE selects the next cell, that each output
 carries the master from exactly the cell of its pair that sampled last and
 never from a sampling cell, that the TEST pin carries the master only in test
-mode, and that no phase changes except on a rising CLK edge or with RST_N. It
-reports its failed checks as logic.failures.
+mode, that VALID is high in every normal and test slot and low in reset, and
+that no phase changes except on a rising CLK edge or with RST_N. It reports its
+failed checks as logic.failures.
+
+The power-up test (`tb/sequencer_powerup_tb.sv`) runs on the RTL and on the
+netlist with RST_N high from time zero and no reset applied. It loads each of
+the 4096 states of SAMPLE, the slot pointer and TEST into the flip-flops, with
+DRIVE all low and all high, and clocks each state for two rounds. Because DRIVE
+feeds no other flip-flop and no gate, those two values stand for all sixteen.
+The synchronisers are loaded as released and idle, since a low reset_n clears
+the slot flip-flops at once. A state fails if VALID differs from exactly one of
+SAMPLE and TEST at power-up or at either sample point of any slot, if SAMPLE
+has more than one bit set after the first CLK edge, or if the rotation (each
+cell once per round from A0 to B3, with the DRIVE pattern of its slot) is not
+reached by the eighth edge. Icarus cannot set the state of the kit's flip-flop
+primitive, so the netlist's state is clocked in through forced data inputs
+before the first checked edge. The failing states of both views are added to
+logic.failures.
 
 `make flow` takes the sequencer RTL through the stock OpenROAD flow
 (`$FLOW_HOME`, platform ihp-sg13g2) on two cores, from scratch in `build/flow`,
