@@ -798,3 +798,71 @@ period from the waveform, because a ``.control`` block cannot read a
 a slot boundary, had moved 30 ns into the BUS gap, where the master reads
 0.14 uA. The deck now takes the period over ten edges and rounds it to 10 ns,
 and the same run gives 3.8 % in the first round and 0.045 % in the second.
+
+Dummy switch
+------------
+
+The gate switch of every memory cell (W 0.6 um, L 0.45 um) has a dummy of
+half its width whose drain and source are both on G and whose gate is PG_N.
+At the end of a sample PG falls first and PG_N rises 2 ns after it, so the
+dummy turns on only once the switch is open and takes charge from the hold
+node. Its two overlaps on G equal the switch's one, so the clock feedthrough
+cancels to first order, and its channel charge is half that of the switch.
+The compensation would be complete only if the switch left exactly half of its
+channel charge on G.
+
+``tb/dummy.sp`` holds one memory cell with the master port, keeper and phase
+lines of ``tb/bank.sp``. The cell samples for one slot from a discharged C_H,
+then PG falls, PG_N rises, PB and PB_N open and PO and PO_N close into the
+load with the order and delays given in the deck, all with 1 ns edges. The
+held error is the output current averaged from 2 us to 40 us after the
+handover against the BUS current 20 ns before PG falls, and it is negative
+when the held current is below the sampled one. The deck runs twice, once
+with PG_N driven and once with the dummy's gate at VSS, and
+``dummy_compensation`` is the error removed by the dummy as a share of the
+error without it. The output handover, the BUS steering and the droop over the
+hold act alike in both runs and are left in both errors. The step of the gate
+voltage, read after PG_N has risen and before PB opens, is printed as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Error, dummy driven
+     - Error, dummy at VSS
+     - Gate step, dummy driven
+     - Gate step, dummy at VSS
+     - Compensation
+   * - tt
+     - -0.117 %
+     - -0.329 %
+     - -0.22 mV
+     - -0.67 mV
+     - 64.4 %
+   * - ss
+     - -0.049 %
+     - -0.182 %
+     - -0.07 mV
+     - -0.32 mV
+     - 72.9 %
+   * - ff
+     - -0.168 %
+     - -0.435 %
+     - -0.37 mV
+     - -0.99 mV
+     - 61.5 %
+
+The figures come from ``signoff sim signoff/isecop.toml dummy --corner tt``
+(and ``ss``, ``ff``) at 375fc1a, on the schematic cell without mismatch. The
+dummy lowers the error at every corner. The gate still steps down with the
+dummy driven, so the switch leaves more than half of its channel charge on G,
+the side that holds 3 pF, when PG falls in 1 ns. The cell's sizes are
+unchanged.
+
+A run takes 6 to 8 s of CPU on one thread, of which each transient takes 2.0
+to 2.7 s of analysis (about 5500 accepted time points, 86 to 88% of it device
+load). The deck uses reltol 1e-5 and a step limit of 10 ns. With reltol 1e-4
+and a limit of 0.1 us, the error with the dummy at ss read -0.044 % instead of
+-0.049 % and the share 74.9 % instead of 72.9 %. Against reltol 1e-6 and a
+limit of 1 ns the shares move by at most 0.2 points (64.2 %, 72.7 % and
+61.4 %).
