@@ -42,8 +42,8 @@ VIEWS = ("rtl", "netlist")
 RESULT = re.compile(r"unknown outputs: (\d+) in reset, (\d+) after release")
 BENCH_RESULT = re.compile(r"logic bench: (\d+) checks, (\d+) failures")
 POWERUP_RESULT = re.compile(r"power-up states: (\d+) checked, (\d+) failing")
-# SAMPLE, pointer and TEST in every state, DRIVE all low and all high
-POWERUP_STATES = 1 << 13
+# SAMPLE, pointer, TEST and DRIVE in every state
+POWERUP_STATES = 1 << 16
 
 # the value that the power-up bench loads into each flop of the netlist, by the net on its Q
 FLOP_STATES = {

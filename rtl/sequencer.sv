@@ -63,8 +63,10 @@ module sequencer (
         end
 
     // decoded rather than registered, so that a power-up state with two or more
-    // of SAMPLE and TEST set is flagged from time zero and not one slot late
+    // of SAMPLE and TEST set, or a cell sampling while DRIVE selects it, is
+    // flagged from time zero and not one slot late
     wire [8:0] selected = {SAMPLE, TEST};
-    assign VALID = (selected != '0) && ((selected & (selected - 9'd1)) == '0);
+    wire [3:0] clash = (SAMPLE[3:0] & DRIVE) | (SAMPLE[7:4] & ~DRIVE);
+    assign VALID = (selected != '0) && ((selected & (selected - 9'd1)) == '0) && (clash == '0);
 
 endmodule

@@ -7,9 +7,8 @@ module sequencer_powerup_tb;
     localparam int ROUND = 8;
     // one round to reach the rotation and a second to see it whole
     localparam int EDGES = 2 * ROUND;
-    // DRIVE feeds no other flop and no gate, so two of its states (all low
-    // and all high) stand for sixteen unless DRIVE_STATES is set to 16
-    parameter int DRIVE_STATES = 2;
+    // DRIVE enters VALID, so every one of its sixteen states is tried
+    parameter int DRIVE_STATES = 16;
     localparam int STATES = DRIVE_STATES << 12;
     localparam int REPORTED = 10;
 
@@ -22,7 +21,8 @@ module sequencer_powerup_tb;
     logic       TEST;
     logic       VALID;
     wire  [8:0] selected = {SAMPLE, TEST};
-    wire        exactly_one = selected != '0 && (selected & (selected - 9'd1)) == '0;
+    wire  [3:0] clash = (SAMPLE[3:0] & DRIVE) | (SAMPLE[7:4] & ~DRIVE);
+    wire        exactly_one = selected != '0 && (selected & (selected - 9'd1)) == '0 && clash == '0;
 
     // slot flops at power-up
     logic [7:0] sample_state;

@@ -136,7 +136,7 @@ def test_powerup_line_gives_failing_states():
 
 @pytest.mark.parametrize("output", [
     "",
-    "power-up states: 8192 checked\n",
+    "power-up states: 65536 checked\n",
     "power-up states: 100 checked, 0 failing\n",
     f"power-up states: {logic.POWERUP_STATES} checked, x failing\n",
     f"power-up states: {logic.POWERUP_STATES} checked, 0 failing\n" * 2,

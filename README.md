@@ -206,12 +206,10 @@ failed checks as logic.failures.
 
 The power-up test (`tb/sequencer_powerup_tb.sv`) runs on the RTL and on the
 netlist with RST_N high from time zero and no reset applied. It loads each of
-the 4096 states of SAMPLE, the slot pointer and TEST into the flip-flops, with
-DRIVE all low and all high, and clocks each state for two rounds. Because DRIVE
-feeds no other flip-flop and no gate, those two values stand for all sixteen.
-The synchronisers are loaded as released and idle, since a low reset_n clears
+the 65536 states of SAMPLE, the slot pointer, TEST and DRIVE into the
+flip-flops and clocks each state for two rounds. The synchronisers are loaded as released and idle, since a low reset_n clears
 the slot flip-flops at once. A state fails if VALID differs from exactly one of
-SAMPLE and TEST at power-up or at either sample point of any slot, if SAMPLE
+SAMPLE and TEST, with DRIVE selecting the twin of a sampling cell, at power-up or at either sample point of any slot, if SAMPLE
 has more than one bit set after the first CLK edge, or if the rotation (each
 cell once per round from A0 to B3, with the DRIVE pattern of its slot) is not
 reached by the eighth edge. Icarus cannot set the state of the kit's flip-flop
