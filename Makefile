@@ -15,7 +15,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple model datasheet datasheet-check curves layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple runs-vddl model datasheet datasheet-check curves layout clean
 
 all: sequencer
 
@@ -97,7 +97,7 @@ SHIFTER_COPY := build/runs/shifter_copy
 SHIFTER_FIGURES := copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_gap_max_ns bus_closings \
 	bus_overlap_count gate_order_violations
 
-runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple
+runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple runs-vddl
 
 runs-test: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp test_running
@@ -128,6 +128,17 @@ runs-rate: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp clock_50k_ff
 	$(RUNS_SIM) clock_rate --corner ff --at period=20u --out build/runs/clock_50k_ff
 	$(RUNS_RECORD) record clock_50k_ff clock_rate $(RATE_FIGURES)
+
+# VDDL lost for 1 ms mid-round, and VDDL powered 100 us after VDDA with RST_N high
+VDDL_FIGURES := bus_pairs vddl_glitch_fc recovered_error_pct
+
+runs-vddl: sequencer build/layout/copier_bank.gds
+	$(RUNS_RECORD) stamp vddl_loss
+	$(RUNS_SIM) vddl --corner tt --at late=0 --out build/runs/vddl_loss
+	$(RUNS_RECORD) record vddl_loss vddl $(VDDL_FIGURES)
+	$(RUNS_RECORD) stamp vddl_late
+	$(RUNS_SIM) vddl --corner tt --at late=1 --out build/runs/vddl_late
+	$(RUNS_RECORD) record vddl_late vddl $(VDDL_FIGURES)
 
 # VDDA ramped under loads that already stand at 1.5 V
 runs-power: sequencer build/layout/copier_bank.gds
