@@ -290,6 +290,73 @@ gate, the macro bench is expected to run at ngspice's default truncation
 tolerance again, which took about 1.65 times fewer time points on the first
 design but stopped in its clear delay.
 
+Phase generator as built
+------------------------
+
+The review of the plan (findings 29 to 32) changed four things. The DRIVE
+shifter holds its state with weak cross-coupled nMOS as well as its pMOS, so
+it is a static latch while its enable is low. VALID is also low while DRIVE
+selects a sampling cell for its output. The VALID shifter's input devices are
+half as wide as the others, so on a VDDL ramp it flips 54 to 93 mV of VDDL
+after the last SAMPLE or TEST shifter (skew bench, 4 mismatch samples at tt,
+ss and ff). The output drivers close from the shifter node that falls fast
+and open from the one that rises through the latch's weak pMOS, which gives an
+overlap of about 4 ns at every corner, well inside the smallest BUS gap.
+
+Two details differ from the plan. PB_N is the BUS latch's own node, so it
+rises before PB falls and the all-clear reads PB. PG is a NOR of SAMPLE's
+complement, PB_N and PG_N, so it waits for the dummy to turn off.
+
+The block holds 391 transistors against 436 (110 in the fourteen shifters,
+28 of them at VDDL, 160 in the eight cell steerings, 48 in the output
+drivers). The phase generator bench gives:
+
+=========  ===========  ================  ====================  ==============
+Corner     BUS gap      Output overlap    Shifter delay, worst  Quiet current
+=========  ===========  ================  ====================  ==============
+tt         26.1 ns      4.17 ns           2.87 ns               0.15 uA
+ss         31.1 ns      4.27 ns           3.43 ns               0.11 uA
+ff         22.1 ns      4.41 ns           2.39 ns               0.17 uA
+=========  ===========  ================  ====================  ==============
+
+The figures are from ``signoff sim signoff/isecop.toml phase_generator`` at
+each corner, on the phase generator and bench of commit f54a9dd, which have
+not changed since.
+The quiet current is the VDDL monitor's pull-up.
+
+Cost of the second phase generator
+----------------------------------
+
+The shorter edge sequence did not make the macro run cheaper. On the phase
+generator bench the new block took the same number of time points as the old
+one (4196 accepted against 4115 over 12 boundaries) at 6.2 against 8.4 ms of
+device load an iteration. Around a boundary the points sit where one node
+after another switches (7 to 15 ns after the edge: the all-clear, PARK, the
+DRIVE latch and the output drivers; 29 to 36 ns: clear, the incoming latch,
+PB, PG_N and PG), about 20 points a switching node, as before. The macro
+run at tt took 449 s of analysis (51318 iterations, 11985 accepted and 3964
+rejected points, 7.4 ms of device load an iteration) against 435 s for the
+first design on the same quiet machine, both from ``signoff sim
+signoff/isecop.toml macro --corner tt --samples 0``.
+
+Three attempts at the 150 s aim were recorded:
+
+1. The new phase generator at trtol 1, as above: 449 s.
+2. The same deck with ``set xtrtol=7``: the run stopped with "timestep too
+   small" 25.8 ns after the CLK edge at 70 us, as the admission RC raised
+   clear for B0's first sample. Up to the stop it ran about 2.7 times faster
+   than at trtol 1, which would still be about 260 s for the whole run.
+3. The same with the gap's rppd replaced by an ideal resistor, to see whether
+   the kit resistor's model stopped it: it stopped at the same instant.
+   reltol 3e-4 instead of 1e-4 stopped it earlier, at 40.027 us.
+
+The phase generator is about 5 ms of the 7.4 ms of device load an iteration
+(its own bench loads 5.0 ms an iteration). Each PSP instance brings seven
+internal nodes, and the device count barely moved, so the load did not
+either. A run near 150 s would need both fewer points (trtol 7 without stops)
+and a phase generator of under about 200 transistors, which the 48 phase lines
+at VDDA leave little room for. ``macro_cpu`` stays open.
+
 Hold nodes at the start
 -----------------------
 

@@ -56,6 +56,9 @@ ROW_LABELS = {
     "output_overlap": "Output make-before-break overlap",
     "bus_park": "BUS keeper faults",
     "phase_order": "Phase order faults",
+    "shifter_skew": "Level-shifter skew, 4 seeds",
+    "valid_flip_order": "VALID shifter's flip after the others on a VDDL ramp, 4 seeds",
+    "dummy_compensation": "Share of the gate switch's held error taken up by the dummy",
     "logic_bench": "Self-checking logic bench failures",
     "logic_reset": "Outputs unknown after reset",
     "flow_routing": "Routing violations",
@@ -768,7 +771,7 @@ BLOCK_DIAGRAM = """
   CLK RST_N TEST_EN                copier_bank  4 pairs of memory cells ──► OUT[3:0] (sinking)
   ──► sequencer ── SAMPLE[7:0] ──►       ▲
       (1.2 V cells) DRIVE[3:0]    phase_generator ── interlocked phases at VDDA levels
-                    TEST          13 level shifters
+                    TEST VALID    14 level shifters, VDDL monitor
 """
 
 CURVE_CAPTIONS = [

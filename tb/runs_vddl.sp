@@ -3,11 +3,13 @@ ISECOP whole macro with VDDL lost mid-round and restored, or powered after VDDA
 * fixture as in tb/macro.sp, with the sequencer as kit transistors, because in
 * Icarus a sequencer without a reset holds its outputs at X and cannot show the
 * flops' power-up state. late=0 drops VDDL at 205 us, mid-slot, for 1 ms and
-* restores it. late=1 ramps VDDA at 0 and VDDL at 100 us with RST_N high
+* restores it. late=1 ramps VDDA over 100 us from 0 and VDDL 100 us after
+* that, with RST_N high
 * throughout. Neither forces a time point.
 .param vdd=3.3 vddl=1.2 vload=1.5 code=14 late=0
-.param t_back={late ? 110u : 1.225m}
-.option method=gear reltol=1e-4 rshunt=1e12
+.param t_back={late ? 210u : 1.225m}
+.option method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu
+.tran 1u {t_back + 170u} 0 0.1u
 
 .include spice/isecop.spice
 Xref VDDA 0 VBP VBPC VBN VBNC reference
@@ -33,8 +35,8 @@ Xseq VDDL 0 CLK RST_N TEST_EN
 + TEST_MODE VALID sequencer
 
 * supplies
-BVDDA VDDA 0 V = {late} ? pwl(time, 0, 0, 10u, {vdd}) : {vdd}
-BVDDL VDDL 0 V = {late} ? pwl(time, 0, 0, 100u, 0, 110u, {vddl}) : pwl(time, 0, {vddl}, 205u, {vddl}, 215u, 0, 1.215m, 0, 1.225m, {vddl})
+BVDDA VDDA 0 V = {late} ? pwl(time, 0, 0, 100u, {vdd}) : {vdd}
+BVDDL VDDL 0 V = {late} ? pwl(time, 0, 0, 200u, 0, 210u, {vddl}) : pwl(time, 0, {vddl}, 205u, {vddl}, 215u, 0, 1.215m, 0, 1.225m, {vddl})
 
 * trim code on static pins, which follow VDDA
 ET4 TRIM4 0 VDDA 0 {floor(code/16)}
@@ -83,8 +85,7 @@ VL3 L3 0 {vload}
 save VDDA VDDL xmir:bus#branch TEST_H PARK
 save PB_A0 PB_A1 PB_A2 PB_A3 PB_B0 PB_B1 PB_B2 PB_B3
 save xbank:out0#branch xbank:out1#branch xbank:out2#branch xbank:out3#branch
-option klu
-tran 1u {t_back + 170u} 0 0.5u
+run
 let master = abs(xmir:bus#branch)
 let half = vecmax(VDDA) / 2
 let t_back = time[length(time) - 1] - 170e-6
@@ -104,7 +105,7 @@ echo "bus_pairs = $&bus_pairs"
 let worst_fc = 0
 compose edges values 205e-6 1.215e-3
 if t_back < 500e-6
-  compose edges values 100e-6 100e-6
+  compose edges values 200e-6 200e-6
 end
 let k = 0
 while k < 4

@@ -153,13 +153,14 @@ def test_every_powerup_state_passes(project, view):
 
 def test_powerup_counts_valid_high_with_two_cells(project, monkeypatch):
     # VALID as any of SAMPLE and TEST passes every bench that starts from reset
-    rtl = faulty_rtl(project, "assign VALID = (selected != '0) && ((selected & (selected - 9'd1)) == '0);",
+    rtl = faulty_rtl(project, "assign VALID = (selected != '0) && ((selected & (selected - 9'd1)) == '0) && (clash == '0);",
                      "assign VALID = selected != '0;")
     monkeypatch.setattr(logic, "RTL", rtl)
     assert logic.simulate("rtl", project) == (0, 0)
     assert logic.bench(project) == 0
-    # every state with two or more of SAMPLE and TEST set: 2 * (512 - 1 - 9) * 8
-    assert logic.powerup("rtl", project) == 8032
+    # every state with two or more of SAMPLE and TEST set, (512 - 1 - 9) * 16 * 8,
+    # and with one SAMPLE bit whose DRIVE bit selects that cell, 8 * 8 * 8
+    assert logic.powerup("rtl", project) == 64768
 
 
 def test_powerup_counts_a_second_cell_carried_on(project, monkeypatch):

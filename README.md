@@ -19,7 +19,7 @@ rather than by the matching of mirror devices.
   CLK RST_N TEST_EN                copier_bank  4 pairs of memory cells ──► OUT[3:0] (sinking)
   ──► sequencer ── SAMPLE[7:0] ──►       ▲
       (1.2 V cells) DRIVE[3:0]    phase_generator ── interlocked phases at VDDA levels
-                    TEST          13 level shifters
+                    TEST VALID    14 level shifters, VDDL monitor
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file, on the
@@ -36,8 +36,8 @@ whole-macro run simulates it as its Magic extraction.
 | trim_dac | `spice/trim_dac.spice` | cascoded pMOS legs of 56 + 1, 2, 4, 8, 16 units from VBP, each binary leg steered to IDAC or ground by its TRIM pin |
 | master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, 20 pF cap_cmim from the fold gate to VDDA against supply ripple, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
-| phase_generator | `spice/phase_generator.spice` | 13 instances of one level_shifter subcircuit from VDDL to VDDA, all-clear interlock, break-before-make BUS steering, make-before-break output steering, PARK for the bus keeper |
-| sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, VALID decoded from SAMPLE and TEST, two-flop synchronisers on TEST_EN and on the release of RST_N |
+| phase_generator | `spice/phase_generator.spice` | 14 level shifters from VDDL to VDDA (level_shifter for SAMPLE, TEST and VALID, held low while VDDL is away; drive_shifter for DRIVE, a static latch that moves only inside a BUS gap), one cell_steering subcircuit a cell with the gate switch before its dummy, all-clear interlock with an RC admission delay, output_pair drivers that make before they break, PARK for the bus keeper, VDDL monitor and arm latch |
+| sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, VALID decoded from them (exactly one of SAMPLE and TEST, and DRIVE selecting the sampling cell's twin), two-flop synchronisers on TEST_EN and on the release of RST_N |
 
 ## Ports
 
