@@ -426,6 +426,94 @@ where the phase generator gives an overlap of 1 to 3 ns, so nothing gates on
 it, and it is listed here as found. trim_range keeps 6.6 % at ss_rc_bcs, the
 least of the crossings, and the headroom 110 mV at ff_85c_2v7.
 
+The second phase generator
+--------------------------
+
+The phase generator with the RC admission delay, VALID and the VDDL monitor
+ran at every crossing with the skew bench, on the schematic and without
+mismatch, at commit b2d1215. Errors are park_errors and order_errors, the
+latter now counting the dummy on while its gate switch is closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 14 10
+
+   * - Crossing
+     - BUS gap, ns
+     - Overlap, ns
+     - Skew, ns
+     - VALID flip margin, mV
+     - Errors
+   * - ff_85c_2v7
+     - 24.0 to 24.2
+     - 5.86 to 5.87
+     - 2.62
+     - 68.6
+     - 0 and 0
+   * - ss_85c_2v7
+     - 35.4 to 35.6
+     - 6.91 to 6.93
+     - 3.41
+     - 76.8
+     - 0 and 0
+   * - ss_m40c_3v6
+     - 29.4 to 29.5
+     - 3.17
+     - 1.41
+     - 89.7
+     - 0 and 0
+   * - ff_m40c_3v6
+     - 19.8 to 19.9
+     - 2.70 to 2.71
+     - 1.24
+     - 80.8
+     - 0 and 0
+   * - ss_rc_bcs
+     - 22.7 to 22.8
+     - 4.12 to 4.13
+     - 2.38
+     - 77.5
+     - 0 and 0
+   * - ff_rc_wcs
+     - 30.8 to 30.9
+     - 4.57
+     - 1.91
+     - 77.4
+     - 0 and 0
+   * - sf_m40c_2v7
+     - 26.4 to 26.5
+     - 3.91 to 3.92
+     - 2.16
+     - 76.3
+     - 0 and 0
+   * - sf_m40c_3v6
+     - 25.0 to 25.1
+     - 3.31 to 3.33
+     - 3.10
+     - 87.9
+     - 0 and 0
+   * - fs_m40c_2v7
+     - 24.9 to 25.0
+     - 3.89 to 3.90
+     - 1.79
+     - 73.5
+     - 0 and 0
+   * - fs_m40c_3v6
+     - 23.4 to 23.5
+     - 3.04 to 3.06
+     - 1.82
+     - 83.5
+     - 0 and 0
+
+Nothing failed at a crossing. The shifter skew at ss_85c_2v7 (hot, 2.7 V)
+is 3.41 ns, over the 3.3 ns that the skew row holds at the three corners,
+which is a third of the specification's smallest BUS gap of 10 ns. It is a
+tenth of the 35.4 ns gap that the same crossing gives, and a third of that
+gap is 11.8 ns, so the order of the phases is not at risk. It is listed here
+as found, since ``signoff/crossed.toml`` holds no skew row. The BUS gap is
+least at ff_m40c_3v6 (19.8 ns) and the overlap greatest at ss_85c_2v7
+(6.9 ns).
+
 Runs
 ----
 
@@ -446,6 +534,10 @@ changes::
    signoff sim signoff/crossed.toml dac trim --corner X --samples 0 --at temp=27 --at vdd=3.3
    signoff sim signoff/crossed.toml headroom bank --corner X --samples 0 --at vload=1.0,2.0
    signoff sim signoff/crossed.toml ripple --corner X --samples 0 --at fripple=1e6 --at phase=90
+
+and, for the second phase generator, once for each crossing ``C``::
+
+   signoff sim signoff/crossed.toml phase_generator skew --corner C --samples 0
 
 The loop runs were made from a copy of this configuration with the same
 corners and cells, before the bench was added to it.
