@@ -35,6 +35,7 @@ IDEAL_MODEL = {
     "memory_cell_bus_v": 1.5,
     "memory_cell_droop_ua_per_us": 0,
     "memory_cell_glitch_fc": 0,
+    "memory_cell_bus_gap_ns": 26,
 }
 NETLIST = Path("build/sequencer/sequencer.v")
 CELL_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")

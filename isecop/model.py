@@ -22,13 +22,10 @@ DEFAULT_LOAD_V = 1.5
 
 CELLS = ("a0", "a1", "a2", "a3", "b0", "b1", "b2", "b3")
 
-# phase line edges after a slot boundary, from the phase generator bench at tt
-# (26.4 ns BUS gap, 1.6 ns output overlap), one gate delay a step
+# phase line edges after a slot boundary, one gate delay a step
 GATE_S = 0.5e-9
 BOUNDARY_DELAY_S = 5e-9
-BUS_GAP_S = 26.4e-9
 PARK_LEAD_S = 0.8e-9
-OUTPUT_OVERLAP_S = 1.6e-9
 EDGE_S = 0.5e-9
 PHASE_SOURCE_OHM = "1k"
 
@@ -40,6 +37,13 @@ MODEL_TOP = "copy_bench"
 CELL_PARAMETERS = ("memory_cell_injection", "memory_cell_first_injection", "memory_cell_conductance_per_v",
                    "memory_cell_bus_v", "memory_cell_droop_ua_per_us", "memory_cell_twin_kick",
                    "memory_cell_glitch_fc")
+
+MACRO_DECK = Path("tb/macro.sp")
+MACRO_INCLUDE = ".include spice/isecop.spice"
+MACRO_FIGURES = ("copy_error_transient_pct", "bus_gap_ns", "bus_gap_min_ns", "bus_gap_max_ns",
+                 "output_overlap_ns")
+MACRO_CELL_LINE = re.compile(r"^cell (\d+) output (\d+) hold_ua \S+ master_ua \S+ error_pct (\S+)",
+                             re.MULTILINE)
 
 
 class ModelError(RuntimeError):
@@ -146,19 +150,9 @@ def read_table(text, names):
     return {name: data[:, header.index(name.lower())] for name in names}
 
 
-# transistor decks: master path and bank, phase lines from sources
+# cell deck: master path and bank, phase lines from sources
 
-def sampling_schedule(slots=SLOTS):
-    # cell s mod 8 samples in slot s; DRIVE[k] holds A_k on its output for the four slots after its sample
-    schedule = []
-    for slot in range(slots):
-        pointer = slot % 8
-        drive = tuple(1 <= (pointer - k) % 8 <= 4 for k in range(4))
-        schedule.append((FIRST_SLOT_S + slot * SLOT_S, pointer, drive))
-    return schedule
-
-
-def phase_edges(schedule):
+def phase_edges(schedule, bus_gap_s, output_overlap_s):
     # each phase line as a list of (time, level 0 or 1), reset state first
     state = {}
     for cell in CELLS:
@@ -193,12 +187,12 @@ def phase_edges(schedule):
             closed = boundary + 5 * GATE_S
             switch(f"po_n_{coming}", closed - GATE_S, 0)
             switch(f"po_{coming}", closed, 1)
-            switch(f"po_n_{going}", closed + OUTPUT_OVERLAP_S - GATE_S, 1)
-            switch(f"po_{going}", closed + OUTPUT_OVERLAP_S, 0)
+            switch(f"po_n_{going}", closed + output_overlap_s - GATE_S, 1)
+            switch(f"po_{going}", closed + output_overlap_s, 0)
 
         if incoming is not None:
             cell = CELLS[incoming]
-            closing = gap_from + BUS_GAP_S
+            closing = gap_from + bus_gap_s
             switch("park", closing - PARK_LEAD_S, 0)
             switch(f"pb_{cell}", closing, 1)
             switch(f"pb_n_{cell}", closing + GATE_S, 0)
@@ -251,7 +245,7 @@ def hold_nodes(netlist_text):
     return nodes
 
 
-def fixture(header, netlist, schedule, loads):
+def fixture(header, netlist, schedule, loads, bus_gap_s, output_overlap_s):
     netlist_text = Path(netlist).read_text()
     code_bits = trim.pin_levels(TRIM_CODE)
     lines = [
@@ -272,9 +266,9 @@ def fixture(header, netlist, schedule, loads):
         "* wire loads as in spice/isecop.spice",
         *[f"XW{bias} {bias} 0 cparasitic c=50f" for bias in ("VBP", "VBPC", "VBN", "VBNC")],
         "",
-        f"* phase lines from sources through {PHASE_SOURCE_OHM}, with the phase generator's edge order and gaps",
+        f"* phase lines from sources through {PHASE_SOURCE_OHM}, with the macro's BUS gap and output overlap",
     ]
-    for line, edges in phase_edges(schedule).items():
+    for line, edges in phase_edges(schedule, bus_gap_s, output_overlap_s).items():
         port = line_port(line)
         lines.append(f"V{port} {port}_SRC 0 {pwl(edges, '{vdd}')}")
         lines.append(f"R{port} {port}_SRC {port} {PHASE_SOURCE_OHM}")
@@ -297,6 +291,8 @@ def fixture(header, netlist, schedule, loads):
 @dataclass
 class CellBench:
     load_v: float
+    bus_gap_s: float
+    output_overlap_s: float
     low_v: float = 1.0
     high_v: float = 2.0
     droop_s: float = 200e-6
@@ -421,22 +417,9 @@ def control(stop_s, vectors, step_s="0.1u"):
 def cell_deck(header, netlist, bench):
     loads = [bench.load_steps()] + [bench.load_v] * 3
     lines = ["ISECOP memory cells A0 and B0 of the bank: injection, conductance, droop, twin kick, glitch",
-             fixture(header, netlist, bench.schedule(), loads)]
+             fixture(header, netlist, bench.schedule(), loads, bench.bus_gap_s, bench.output_overlap_s)]
     vectors = [("master", "xmir:bus#branch"), ("out0", "xbank:out0#branch"), ("bus", "v(BUS)")]
     return "\n".join(lines + control(bench.stop_s() + RUN_ON_S, vectors))
-
-
-# The copy run stands in for the macro bench, which takes about 400 s at tt.
-# Reference, trim DAC, master mirror and bank are transistors, the bank as the
-# run's netlist holds it (extracted in signoff/isecop.toml), over the macro's
-# schedule and loads. The phase generator and sequencer are left out, and
-# sources through 1 kOhm give the phase lines the generator's edge order, BUS
-# gap and output overlap as its bench measures them at tt, at every corner.
-def copy_deck(header, netlist, load_v):
-    lines = ["ISECOP copy run: master path and bank as transistors, phases from sources, two refresh rounds",
-             fixture(header, netlist, sampling_schedule(), [load_v] * 4)]
-    vectors = [("master", "xmir:bus#branch")] + [(f"out{k}", f"xbank:out{k}#branch") for k in range(4)]
-    return "\n".join(lines + control(STOP_S + RUN_ON_S, vectors))
 
 
 def analysis_seconds(log):
@@ -456,18 +439,75 @@ def spice_record(folder, name, deck, names):
     return table, analysis_seconds(log)
 
 
-def transistor_copy_error(header, netlist, folder, load_v):
-    table, seconds = spice_record(folder, "copy_run", copy_deck(header, netlist, load_v),
-                                  ["master", "out0", "out1", "out2", "out3"])
-    outputs = [table[f"out{k}"] for k in range(4)]
-    return max(copy_errors(table["time"], table["master"], outputs)), seconds
-
-
-def measured_cell(header, netlist, folder, load_v):
-    bench = CellBench(load_v)
+def measured_cell(header, netlist, folder, load_v, timing):
+    bench = CellBench(load_v, timing["bus_gap_ns"] * 1e-9, timing["output_overlap_ns"] * 1e-9)
     table, seconds = spice_record(folder, "cell_bench", cell_deck(header, netlist, bench),
                                   ["master", "out0", "bus"])
     return cell_parameters(table, bench), seconds
+
+
+# the macro bench as signoff gives it a corner: header, cells, the deck, then the corner's parameters
+
+def rename_hold_nodes(deck_text, netlist_text):
+    schematic = [f"xbank.x{cell}.{node}" for cell in CELLS for node in ("g", "x", "d")]
+    for old, new in zip(schematic, hold_nodes(netlist_text)):
+        pattern = re.compile(rf"v\({re.escape(old)}\)", re.IGNORECASE)
+        if not pattern.search(deck_text):
+            raise ModelError(f"{MACRO_DECK} sets no initial voltage on {old}")
+        deck_text = pattern.sub(f"v({new})", deck_text)
+    return deck_text
+
+
+def macro_deck(deck_text, header, netlist, load_v, root=Path(".")):
+    root = Path(root).resolve()
+    lines = deck_text.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise ModelError(f"{MACRO_DECK} does not end with .end")
+    if MACRO_INCLUDE not in lines:
+        raise ModelError(f"{MACRO_DECK} has no line '{MACRO_INCLUDE}'")
+    body = "\n".join(lines[1:-1])
+    body = body.replace(MACRO_INCLUDE, f".include {root / 'spice' / 'isecop.spice'}")
+    body = body.replace("$ROOT", str(root))
+    body = rename_hold_nodes(body, Path(netlist).read_text())
+
+    # the deck's own .param line holds hand-run defaults, so the corner's values follow it
+    corner = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    return "\n".join([lines[0],
+                      f".include {Path(header).resolve()}",
+                      f".include {Path(netlist).resolve()}",
+                      body,
+                      *corner,
+                      f".param vload={load_v:.12g} code={TRIM_CODE}",
+                      ".end", ""])
+
+
+def macro_figures(log):
+    figures = ngspice.figures(log, MACRO_FIGURES)
+    cells = {}
+    for match in MACRO_CELL_LINE.finditer(log):
+        cell, output, error = int(match.group(1)), int(match.group(2)), match.group(3)
+        try:
+            cells[cell] = float(error)
+        except ValueError:
+            raise ModelError(f"the macro run gives cell {cell} the error {error}") from None
+        if cell % 4 != output or not (math.isfinite(cells[cell]) and cells[cell] >= 0):
+            raise ModelError(f"the macro run's line for cell {cell} is wrong: {match.group(0)}")
+    if sorted(cells) != list(range(len(CELLS))):
+        raise ModelError(f"the macro run printed errors for cells {sorted(cells)}, not all eight")
+    errors = [cells[cell] for cell in range(len(CELLS))]
+    if not math.isclose(max(errors), figures["copy_error_transient_pct"], rel_tol=1e-5, abs_tol=1e-9):
+        raise ModelError("the macro run's copy_error_transient_pct is not its worst cell")
+    for name in ("bus_gap_ns", "output_overlap_ns"):
+        if not figures[name] > 0:
+            raise ModelError(f"the macro run measured {name} = {figures[name]:.6g}")
+    return figures, errors
+
+
+def macro_run(header, netlist, folder, load_v):
+    deck = macro_deck(MACRO_DECK.read_text(), header, netlist, load_v)
+    log = ngspice.run(deck, folder, "macro")
+    figures, errors = macro_figures(log)
+    return figures, errors, analysis_seconds(log)
 
 
 def run_tool(command, log):
@@ -497,10 +537,10 @@ def model_record(folder, parameters, temp_c, vdda_v, load_v, root=Path(".")):
     return read_table(record.read_text(), names)
 
 
-def model_copy_error(record):
+def model_copy_errors(record):
     times, columns = step_record(record["time_ns"] * 1e-9,
                                  [record[f"{name}_ua"] for name in ("master", "out0", "out1", "out2", "out3")])
-    return max(copy_errors(times, columns[0], columns[1:]))
+    return copy_errors(times, columns[0], columns[1:])
 
 
 # command bench
@@ -522,20 +562,30 @@ def environment():
 def bench():
     header, netlist, folder, temp_c, vdda_v, load_v = environment()
 
+    # the whole macro at this corner, with the BUS gap and output overlap of its own phase generator
+    macro, macro_errors, macro_seconds = macro_run(header, netlist, folder / "macro", load_v)
+    for name in MACRO_FIGURES[1:]:
+        print(f"macro {name} = {macro[name]:.6g}", file=sys.stderr)
+
     # model parameters from block benches at this corner
     master = model_trim.block_run(header.read_text(), netlist, folder, "master_path", True)
-    cell, cell_seconds = measured_cell(header, netlist, folder / "cell", load_v)
+    cell, cell_seconds = measured_cell(header, netlist, folder / "cell", load_v, macro)
     for name in CELL_PARAMETERS:
         print(f"{name} = {cell[name]:.6g}", file=sys.stderr)
-
-    model = model_copy_error(model_record(folder / "model", {**master, **cell}, temp_c, vdda_v, load_v))
-    transistors, copy_seconds = transistor_copy_error(header, netlist, folder / "copy", load_v)
-    print(f"cell bench {cell_seconds:.1f} s, copy run {copy_seconds:.1f} s of ngspice analysis",
+    print(f"macro run {macro_seconds:.1f} s, cell bench {cell_seconds:.1f} s of ngspice analysis",
           file=sys.stderr)
 
+    parameters = {**master, **cell, "memory_cell_bus_gap_ns": macro["bus_gap_ns"]}
+    model_errors = model_copy_errors(model_record(folder / "model", parameters, temp_c, vdda_v, load_v))
+    for index, (transistors, modelled) in enumerate(zip(macro_errors, model_errors)):
+        print(f"cell {CELLS[index].upper()}: macro {transistors:.4f} %, model {modelled:.4f} %", file=sys.stderr)
+
     # sampled noise is left out of both figures, since the transient devices are silent
+    model, transistors = max(model_errors), macro["copy_error_transient_pct"]
+    print(f"bus_gap_ns = {macro['bus_gap_ns']:.6g}")
+    print(f"output_overlap_ns = {macro['output_overlap_ns']:.6g}")
     print(f"model_copy_error_pct = {model:.6g}")
-    print(f"transistor_copy_error_pct = {transistors:.6g}")
+    print(f"macro_copy_error_pct = {transistors:.6g}")
     print(f"agreement_pp = {abs(model - transistors):.6g}")
     return 0
 

@@ -13,9 +13,9 @@ module memory_cell (
   localparam realtime UPDATE = 100ns;
   // each handover's charge is spread evenly over this window
   localparam realtime GLITCH_WINDOW = 1us;
-  // BUS gap of the phase generator at tt
-  localparam realtime BUS_GAP = 26ns;
 
+  real bus_gap_ns;
+  realtime bus_gap;
   real injection;
   real first_injection;
   real twin_kick;
@@ -25,6 +25,9 @@ module memory_cell (
   real glitch_fc;
 
   initial begin
+    if (!$value$plusargs("memory_cell_bus_gap_ns=%f", bus_gap_ns))
+      $fatal(1, "memory_cell: +memory_cell_bus_gap_ns missing");
+    bus_gap = bus_gap_ns * 1ns;
     if (!$value$plusargs("memory_cell_injection=%f", injection))
       $fatal(1, "memory_cell: +memory_cell_injection missing");
     if (!$value$plusargs("memory_cell_first_injection=%f", first_injection))
@@ -54,13 +57,18 @@ module memory_cell (
   // holds the BUS current from before its slot's edge, also when TEST takes the
   // master at that edge.
   real bus_before_ua;
-  always @(bus_ua) bus_before_ua <= #(BUS_GAP) bus_ua;
+  always @(bus_ua) bus_before_ua <= #(bus_gap) bus_ua;
 
   // sample taken as the gate switch opens
   // Only a 1 to 0 edge counts, since the edge out of reset from X is no sample.
   // A first sample charges C_H from 0 V and keeps its own error.
+  // SAMPLE and DRIVE change in separate delta cycles, so the VALID gating can
+  // pulse a cell's sample bit within one time step. Such a pulse is no sample.
+  realtime sample_rose_at = 0;
   always @(sample) begin
-    if (sample === 1'b0 && last_sample === 1'b1) begin
+    if (sample === 1'b1 && last_sample !== 1'b1)
+      sample_rose_at = $realtime;
+    if (sample === 1'b0 && last_sample === 1'b1 && $realtime > sample_rose_at) begin
       held_ua = bus_before_ua * (1.0 + (charged ? injection : first_injection));
       held_at = $realtime;
       charged = 1'b1;

@@ -98,6 +98,8 @@ VL3 L3 0 {vload}
 .control
 save VDDA#branch xmir:bus#branch
 save xbank:out0#branch xbank:out1#branch xbank:out2#branch xbank:out3#branch
+save VDDA TEST_H PB_A0 PB_A1 PB_A2 PB_A3 PB_B0 PB_B1 PB_B2 PB_B3
+save PO_A0 PO_A1 PO_A2 PO_A3 PO_B0 PO_B1 PO_B2 PO_B3
 * ngspice holds trtol at 1 in any deck with XSPICE devices, here the
 * co-simulated sequencer and its bridges. Steps stay under 0.1 us for the slow
 * tail of a first sample from a discharged C_H, which 1 us steps got wrong by
@@ -161,6 +163,75 @@ let supply = abs(iavdd) * 1e6
 echo "copy_error_transient_pct = $&worst"
 echo "supply_ua = $&supply"
 echo "glitch_fc = $&glitch"
+
+* BUS gap at every boundary after the first slot, any BUS steering closed
+* A time left at -1 marks a measurement that failed, and then no gap or
+* overlap is printed.
+let half = mean(v(VDDA)) / 2
+let misses = 0
+let bus = v(TEST_H)
+foreach line pb_a0 pb_a1 pb_a2 pb_a3 pb_b0 pb_b1 pb_b2 pb_b3
+  let bus = (bus + v($line) + abs(bus - v($line))) / 2
+end
+let gaps = vector(15) * 0
+let n = 1
+while n < 16
+  let window_start = 30e-6 + n * 10e-6 - 1e-6
+  let opened = -1
+  let closed = -1
+  meas tran opened when bus=$&half fall=1 from=$&window_start
+  if opened > 0
+    meas tran closed when bus=$&half rise=1 from=$&opened
+  end
+  if opened < 0 or closed < 0
+    let misses = misses + 1
+  end
+  let slot = n - 1
+  let gaps[slot] = (closed - opened) * 1e9
+  let n = n + 1
+end
+
+* output handovers, both steerings of a pair closed
+let overlap_sum = 0
+let handovers = 0
+foreach pair 0 1 2 3
+  let both = (v(po_a{$pair}) + v(po_b{$pair}) - abs(v(po_a{$pair}) - v(po_b{$pair}))) / 2
+  let n = 0
+  while n < 16
+    let window_start = 30e-6 + n * 10e-6 - 1e-6
+    let window_end = window_start + 2e-6
+    let peak = -1
+    meas tran peak max both from=$&window_start to=$&window_end
+    if peak > half
+      let made = -1
+      let broken = -1
+      meas tran made when both=$&half rise=1 from=$&window_start
+      if made > 0
+        meas tran broken when both=$&half fall=1 from=$&made
+      end
+      if made < 0 or broken < 0
+        let misses = misses + 1
+      end
+      let overlap_sum = overlap_sum + (broken - made) * 1e9
+      let handovers = handovers + 1
+    end
+    let n = n + 1
+  end
+end
+
+if misses = 0 and handovers > 0
+  let bus_gap = mean(gaps)
+  let bus_gap_low = vecmin(gaps)
+  let bus_gap_high = vecmax(gaps)
+  let overlap = overlap_sum / handovers
+  echo "bus_gap_ns = $&bus_gap"
+  echo "bus_gap_min_ns = $&bus_gap_low"
+  echo "bus_gap_max_ns = $&bus_gap_high"
+  echo "output_overlap_ns = $&overlap"
+  echo "output_handovers = $&handovers"
+else
+  echo "phase timing: $&misses crossings missed, $&handovers handovers found"
+end
 rusage all
 .endc
 .end

@@ -1,14 +1,22 @@
 
+import tomllib
+
 import numpy as np
 import pytest
 
-from isecop import logic, model
+from isecop import logic, model, ngspice
 
 # the logic bench's model without copy errors
 MASTER_PARAMETERS = {name: float(value) for name, value in logic.IDEAL_MODEL.items()
                      if not name.startswith("memory_cell_")}
 IDEAL_CELL = {name: float(value) for name, value in logic.IDEAL_MODEL.items()
               if name.startswith("memory_cell_")}
+BUS_GAP_S = 30e-9
+OUTPUT_OVERLAP_S = 2e-9
+
+
+def cell_bench():
+    return model.CellBench(1.5, BUS_GAP_S, OUTPUT_OVERLAP_S)
 
 
 def macro_record(errors, master_ua=1.0):
@@ -131,7 +139,7 @@ KNOWN_CELLS = [
 
 @pytest.mark.parametrize("cell", KNOWN_CELLS)
 def test_cell_parameters_known_answer(cell):
-    bench = model.CellBench(1.5)
+    bench = cell_bench()
     found = model.cell_parameters(cell_record(bench, cell), bench)
     assert set(found) == set(model.CELL_PARAMETERS)
     for name in ("memory_cell_injection", "memory_cell_first_injection", "memory_cell_conductance_per_v",
@@ -143,7 +151,7 @@ def test_cell_parameters_known_answer(cell):
 
 
 def test_cell_without_current_fails():
-    bench = model.CellBench(1.5)
+    bench = cell_bench()
     record = cell_record(bench, KNOWN_CELLS[0])
     record["out0"] = 0 * record["out0"]
     with pytest.raises(model.ModelError, match="no current"):
@@ -156,25 +164,26 @@ def crossing(edges, level):
     return [when for when, new in edges[1:] if new == level]
 
 
-def test_bus_is_break_before_make_and_outputs_make_before_break():
-    edges = model.phase_edges(model.sampling_schedule(slots=3))
+def test_cell_bench_phases_take_the_macro_timing():
+    bench = cell_bench()
+    edges = model.phase_edges(bench.schedule(), bench.bus_gap_s, bench.output_overlap_s)
+    # B0 takes BUS from A0 in slot 1, and A0 takes OUT0 from B0 at the same boundary
     opened = crossing(edges["pb_a0"], 0)[0]
-    closed = crossing(edges["pb_a1"], 1)[0]
-    assert closed - opened == pytest.approx(model.BUS_GAP_S)
+    closed = crossing(edges["pb_b0"], 1)[0]
+    assert closed - opened == pytest.approx(BUS_GAP_S)
     assert crossing(edges["pg_a0"], 0)[0] < opened
-    # A0 takes OUT0 from B0 after its own BUS steering opened
     made = crossing(edges["po_a0"], 1)[0]
     broken = crossing(edges["po_b0"], 0)[0]
     assert opened < made < broken
-    assert broken - made == pytest.approx(model.OUTPUT_OVERLAP_S)
+    assert broken - made == pytest.approx(OUTPUT_OVERLAP_S)
     assert crossing(edges["park"], 0)[1] < closed
 
 
-def test_drive_pattern_follows_the_sequencer():
-    schedule = model.sampling_schedule()
-    pointer, drive = schedule[5][1], schedule[5][2]
-    assert pointer == 5
-    assert drive == (False, True, True, True)
+def test_cell_bench_gap_follows_its_argument():
+    schedule = cell_bench().schedule()
+    short = model.phase_edges(schedule, 12e-9, 1e-9)
+    long = model.phase_edges(schedule, 40e-9, 1e-9)
+    assert crossing(long["pb_b0"], 1)[0] - crossing(short["pb_b0"], 1)[0] == pytest.approx(28e-9)
 
 
 def test_pwl_has_real_edges():
@@ -189,7 +198,9 @@ def model_errors(folder, cell):
     record = model.model_record(folder, {**MASTER_PARAMETERS, **IDEAL_CELL, **cell}, 27.0, 3.3, 1.5)
     times, columns = model.step_record(record["time_ns"] * 1e-9,
                                        [record[f"{name}_ua"] for name in ("master", "out0", "out1", "out2", "out3")])
-    return model.copy_errors(times, columns[0], columns[1:]), model.model_copy_error(record)
+    errors = model.copy_errors(times, columns[0], columns[1:])
+    assert model.model_copy_errors(record) == errors
+    return errors, max(errors)
 
 
 def test_model_holds_its_injection(tmp_path):
@@ -214,13 +225,14 @@ def test_model_conductance_glitch_and_droop(tmp_path):
             "memory_cell_droop_ua_per_us": 1e-5, "memory_cell_bus_v": 1.0}
     record = model.model_record(tmp_path, {**MASTER_PARAMETERS, **IDEAL_CELL, **cell}, 27.0, 3.3, 1.5)
     # -0.1 % from 0.5 V above BUS, +0.1 % from 40 fC over 40 us, -0.02 % from 20 us of mean hold
-    assert model.model_copy_error(record) == pytest.approx(0.02, abs=1e-3)
+    assert max(model.model_copy_errors(record)) == pytest.approx(0.02, abs=1e-3)
 
 
-def test_model_without_a_parameter_fails(tmp_path):
+@pytest.mark.parametrize("name", ["memory_cell_glitch_fc", "memory_cell_bus_gap_ns"])
+def test_model_without_a_parameter_fails(tmp_path, name):
     parameters = {**MASTER_PARAMETERS, **IDEAL_CELL}
-    del parameters["memory_cell_glitch_fc"]
-    with pytest.raises(model.ModelError, match="memory_cell_glitch_fc"):
+    del parameters[name]
+    with pytest.raises(model.ModelError, match=name):
         model.model_record(tmp_path, parameters, 27.0, 3.3, 1.5)
 
 
@@ -245,3 +257,101 @@ def test_log_without_analysis_time_fails():
     assert model.analysis_seconds("Total analysis time (seconds) = 46.37\n") == pytest.approx(46.37)
     with pytest.raises(model.ModelError, match="analysis time"):
         model.analysis_seconds("Transient analysis time = 42\n")
+
+
+# the macro run
+
+EXTRACTED_BANK = " ".join(f"x{cell}_{node}" for cell in model.CELLS for node in "gxd")
+
+
+def macro_inputs(tmp_path, netlist_text=EXTRACTED_BANK):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.lib models mos_ss\n.temp -40\n.param vdd=2.7\n.param vddl=1.08\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    return header, netlist
+
+
+def test_macro_deck_is_the_bench_at_the_corner(tmp_path):
+    header, netlist = macro_inputs(tmp_path)
+    deck = model.macro_deck(model.MACRO_DECK.read_text(), header, netlist, 2.0, root=tmp_path)
+    lines = deck.splitlines()
+    assert lines[0] == model.MACRO_DECK.read_text().splitlines()[0]
+    assert lines[1:3] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
+    assert f".include {tmp_path.resolve() / 'spice' / 'isecop.spice'}" in lines
+    assert model.MACRO_INCLUDE not in lines
+    assert "$ROOT" not in deck and f'"{tmp_path.resolve()}/build/sequencer/sequencer.vvp"' in deck
+    # the corner's parameters come after the deck's own defaults
+    assert lines[-4:] == [".param vdd=2.7", ".param vddl=1.08", ".param vload=2 code=14", ".end"]
+    assert deck.index(".param vdd=3.3") < deck.index(".param vdd=2.7")
+    assert "v(xbank.xb3_d)=0" in deck and "xbank.xa0.g" not in deck
+    # the deck measures the timing that the model takes
+    assert 'echo "bus_gap_ns = $&bus_gap"' in deck
+    assert 'echo "output_overlap_ns = $&overlap"' in deck
+
+
+def test_macro_deck_keeps_schematic_nodes(tmp_path):
+    header, netlist = macro_inputs(tmp_path, ".subckt memory_cell VDDA VSS\n.ends\n")
+    deck = model.macro_deck(model.MACRO_DECK.read_text(), header, netlist, 1.5, root=tmp_path)
+    assert "v(xbank.xa0.g)=0" in deck
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(model.MACRO_INCLUDE, "* no include"), "no line"),
+    (lambda text: text.replace(".end\n", ""), "does not end"),
+    (lambda text: text.replace("v(xbank.xb2.x)=0", ""), "xbank.xb2.x"),
+])
+def test_macro_deck_refuses_a_changed_bench(tmp_path, change, message):
+    header, netlist = macro_inputs(tmp_path)
+    text = change(model.MACRO_DECK.read_text())
+    with pytest.raises(model.ModelError, match=message):
+        model.macro_deck(text, header, netlist, 1.5, root=tmp_path)
+
+
+def macro_log(errors, gap="26.1", overlap="1.7"):
+    lines = [f"cell {cell} output {cell % 4} hold_ua 1.0E-06 master_ua 1.0E-06 error_pct {error} glitch_fc 14"
+             for cell, error in enumerate(errors)]
+    lines += [f"copy_error_transient_pct = {max(errors)}", "supply_ua = 52", "glitch_fc = 14",
+              f"bus_gap_ns = {gap}", "bus_gap_min_ns = 25.9", "bus_gap_max_ns = 26.3",
+              f"output_overlap_ns = {overlap}", "output_handovers = 15"]
+    return "\n".join(lines) + "\n"
+
+
+ERRORS = [0.022, 0.0669, 0.0664, 0.0661, 0.0464, 0.045, 0.0435, 0.0432]
+
+
+def test_macro_figures_known_answer():
+    figures, errors = model.macro_figures(macro_log(ERRORS))
+    assert errors == ERRORS
+    assert figures["copy_error_transient_pct"] == pytest.approx(0.0669)
+    assert figures["bus_gap_ns"] == pytest.approx(26.1)
+    assert figures["output_overlap_ns"] == pytest.approx(1.7)
+
+
+def test_macro_figures_leave_out_the_noise():
+    log = macro_log(ERRORS) + "copy_error_noise_estimate_pct = 0.19\ncopy_error_pct = 0.2569\n"
+    figures, _ = model.macro_figures(log)
+    assert figures["copy_error_transient_pct"] == pytest.approx(0.0669)
+    assert "copy_error_pct" not in figures
+
+
+@pytest.mark.parametrize("log, message", [
+    (macro_log(ERRORS[:7]), "not all eight"),
+    (macro_log(ERRORS).replace("copy_error_transient_pct = 0.0669", "copy_error_transient_pct = 0.05"),
+     "worst cell"),
+    (macro_log(ERRORS).replace("cell 5 output 1", "cell 5 output 2"), "cell 5"),
+    (macro_log(ERRORS).replace("bus_gap_ns = 26.1\n", ""), "bus_gap_ns"),
+    (macro_log(ERRORS, overlap="-1"), "output_overlap_ns"),
+    (macro_log(ERRORS, gap="nan"), "bus_gap_ns"),
+])
+def test_macro_figures_refuse_a_bad_log(log, message):
+    with pytest.raises((model.ModelError, ngspice.SimulationError), match=message):
+        model.macro_figures(log)
+
+
+def test_bench_config_gives_the_macro_its_blocks():
+    with open("signoff/isecop.toml", "rb") as config:
+        benches = {bench["name"]: bench for bench in tomllib.load(config)["bench"]}
+    assert {"phase_generator", "sequencer", "copier_bank"} <= set(benches["model"]["cell"])
+    assert benches["model"]["minutes"] >= benches["macro"]["minutes"]
+
