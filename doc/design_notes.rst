@@ -866,3 +866,70 @@ and a limit of 0.1 us, the error with the dummy at ss read -0.044 % instead of
 -0.049 % and the share 74.9 % instead of 72.9 %. Against reltol 1e-6 and a
 limit of 1 ns the shares move by at most 0.2 points (64.2 %, 72.7 % and
 61.4 %).
+
+Model against the macro bench
+-----------------------------
+
+The model bench runs ``tb/macro.sp`` itself at the corner that signoff gives
+it, with the same header, cells and extracted bank, and compares the model
+with that run. From the macro it reads the copy error without the sampled-noise
+estimate (``copy_error_transient_pct`` and the line of each cell) and the BUS
+gap and output overlap that the macro's own phase generator made. The macro
+bench prints ``bus_gap_ns`` as the mean over the 15 slot boundaries after
+30 us, from the outgoing BUS steering open to the incoming one closed (PB_* and
+TEST_H at half VDDA), with ``bus_gap_min_ns`` and ``bus_gap_max_ns``, and
+``output_overlap_ns`` as the mean over the 15 output handovers of the time that
+both output steerings of a pair are closed. The cell bench on pair 0 is driven
+with that gap and overlap, and the model takes the gap as
+``+memory_cell_bus_gap_ns``. The model has no overlap of its own, so the
+overlap reaches it only through the glitch charge that the cell bench
+measures. ``agreement_pp`` is the difference between the worst counted interval
+of the model and that of the macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - BUS gap (min to max)
+     - Output overlap
+     - Macro
+     - Model
+     - agreement_pp
+   * - tt
+     - 26.01 ns (25.99 to 26.03)
+     - 4.09 ns
+     - 0.0669 %
+     - 0.0540 %
+     - 0.013
+   * - ss
+     - 30.99 ns (30.96 to 31.00)
+     - 4.14 ns
+     - 0.0147 %
+     - 0.0125 %
+     - 0.002
+   * - ff
+     - 22.10 ns (22.07 to 22.11)
+     - 4.35 ns
+     - 0.0894 %
+     - 0.0541 %
+     - 0.035
+
+The figures come from ``signoff sim signoff/isecop.toml model --corner tt``
+(and ``ss``, ``ff``) at 251ba93. A run takes 454 to 541 s of CPU, of which the
+macro takes 416 to 496 s of analysis and the cell bench 27 to 35 s. The macro's
+output overlap is about 4 ns against the 1.6 ns that the copy run used before,
+and the cell bench's glitch charge at tt rose from 10.8 to 13.0 fC with it.
+The worst interval agrees better than the cells do. At tt and ff the macro's
+A1 to A3 hold 0.066 % and 0.089 %, while A0 holds 0.022 % and 0.038 % and the
+model gives every A cell the same error, so single cells differ by up to
+0.037 pp at tt and 0.041 pp at ff.
+
+Sample pulse in the model
+-------------------------
+
+SAMPLE and DRIVE leave the sequencer in separate delta cycles in Icarus, so
+the VALID gating in ``model/isecop.sv`` can drop and raise a cell's sample bit
+within one time step. At the end of B0's first sample, where DRIVE0 falls
+too, the cell model counted the second fall as a later sample, and B0 held the
+injection of a charged cell instead of its first one. A fall now counts only
+when the bit has been high for a nonzero time.

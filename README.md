@@ -93,7 +93,7 @@ that resistor.
 | headroom (own), 4 seeds, vload 1.0 and 2.0 V | at least 100 mV | 124.6 to 130.7 | 107.5 to 115.6 | 109.3 to 115.8 |
 | ripple_master (own), 100 mV on VDDA at 1 MHz and 100 kHz, four phases | at most 1 % | 0.34 to 0.53 | 0.41 to 0.70 | 0.30 to 0.42 |
 | ripple_output (own), the same runs | at most 1.5 % | 0.15 to 0.33 | 0.10 to 0.32 | 0.14 to 0.29 |
-| model_agreement, model against the transistor copy run | at most 0.3 pp | 0.014 (0.049 against 0.063) | 0.00004 (0.0152 against 0.0152) | 0.029 (0.055 against 0.084) |
+| model_agreement, model against the macro bench | at most 0.3 pp | 0.013 (0.054 against 0.067) | 0.002 (0.0125 against 0.0147) | 0.035 (0.054 against 0.089) |
 | model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
 | logic_bench | none failed | 0 | | |
 | logic_reset | none unknown | 0 | | |
@@ -266,18 +266,18 @@ stops the model. The master path's operating points at codes 0, 1, 2, 4, 8, 16
 and 14, at -40 and 85 C and at 2.7 and 3.6 V give the unit current, each TRIM
 leg in units, the mirror's ratio and the temperature and supply terms. One
 transient of pair 0 of the extracted bank, driven through 1 kOhm with 0.5 ns
-edges, gives the cell's injection, conductance ratio, droop, twin dip and
+edges and with the BUS gap and output overlap of the macro run at the same
+corner, gives the cell's injection, conductance ratio, droop, twin dip and
 glitch.
 
 | Bench | Runs | Prints |
 |---|---|---|
-| model (`isecop/model.py`) | the block benches; the model over the macro bench's schedule and 1.5 V loads; a transistor copy run of the reference, DAC and master mirror with the extracted bank, whose phase lines are driven by sources with the phase generator's order, 26.4 ns BUS gap and 1.6 ns output overlap at tt | model_copy_error_pct and transistor_copy_error_pct, measured as in the macro bench without the sampled noise, and agreement_pp |
+| model (`isecop/model.py`) | `tb/macro.sp` at the corner, as signoff would run it; the block benches, the cell bench at the macro's BUS gap and output overlap; the model over the macro bench's schedule and 1.5 V loads with the macro's BUS gap | bus_gap_ns and output_overlap_ns of the macro run, model_copy_error_pct and macro_copy_error_pct (the macro's copy_error_transient_pct, without the sampled noise), and agreement_pp |
 | model_trim (`isecop/model_trim.py`) | the master path's block benches; 12 seeded mismatch runs of the master path for the spread of the unit leg, the reference and the mirror; 200 seeded draws on the model, each put through `isecop.trim.trim` unchanged, reading the model's TEST current | yield_pct, and every miss with its seed, code and error |
 
-The copy run stands in for the whole macro because one macro run costs 6 to 7
-minutes of CPU. In the signoff run at 5815215 the model bench took 66 to 71 s a
-corner (57 to 64 s of it ngspice analysis, the cell bench and the copy run) and
-model_trim 47 to 52 s. `make model` builds the model and runs the model bench at tt.
+The model bench holds one whole macro run, so at 251ba93 it took 454 to 541 s of
+CPU a corner (416 to 496 s of it the macro's ngspice analysis, 27 to 35 s the
+cell bench). `make model` builds the model and runs the model bench at tt.
 
 ## Set-up
 
