@@ -35,8 +35,12 @@ Xseq VDDL 0 CLK RST_N TEST_EN
 + TEST_MODE VALID sequencer
 
 * supplies
-BVDDA VDDA 0 V = {late} ? pwl(time, 0, 0, 100u, {vdd}) : {vdd}
-BVDDL VDDL 0 V = {late} ? pwl(time, 0, 0, 200u, 0, 210u, {vddl}) : pwl(time, 0, {vddl}, 205u, {vddl}, 215u, 0, 1.215m, 0, 1.225m, {vddl})
+* The ramps are PWL sources, so that ngspice steps onto their corners.
+.param vdda_start={late ? 0 : vdd} vddl_start={late ? 0 : vddl} vddl_mid={late ? vddl : 0}
+.param t_edge={late ? 200u : 205u} t_off={late ? 1m : 1.215m}
+VDDA VDDA 0 PWL(0 {vdda_start} 100u {vdd})
+VDDL VDDL 0 PWL(0 {vddl_start} {t_edge} {vddl_start} {t_edge + 10u} {vddl_mid} {t_off} {vddl_mid}
++ {t_off + 10u} {vddl})
 
 * trim code on static pins, which follow VDDA
 ET4 TRIM4 0 VDDA 0 {floor(code/16)}
@@ -48,7 +52,8 @@ ET0 TRIM0 0 VDDA 0 {(code-2*floor(code/2))}
 * clock, reset and test request through 1 kOhm with 5 ns edges
 VCLK CLKS 0 PULSE(0 {vddl} 9.995u 5n 5n 4.995u 10u)
 RCLK CLKS CLK 1k
-BRST RSTS 0 V = {late} ? {vddl} : pwl(time, 0, 0, 5u, 0, 5.005u, {vddl})
+.param reset_start={late ? vddl : 0}
+VRST RSTS 0 PWL(0 {reset_start} 5u {reset_start} 5.005u {vddl})
 RRST RSTS RST_N 1k
 VTEN TENS 0 0
 RTEN TENS TEST_EN 1k
