@@ -172,10 +172,10 @@ def phase_edges(schedule, bus_gap_s, output_overlap_s):
         gap_from = boundary
         if sampler is not None:
             cell = CELLS[sampler]
-            switch(f"pg_n_{cell}", boundary, 1)
-            switch(f"pg_{cell}", boundary + GATE_S, 0)
+            switch(f"pg_{cell}", boundary, 0)
+            switch(f"pb_n_{cell}", boundary + GATE_S, 1)
             switch(f"pb_{cell}", boundary + 2 * GATE_S, 0)
-            switch(f"pb_n_{cell}", boundary + 3 * GATE_S, 1)
+            switch(f"pg_n_{cell}", boundary + 3 * GATE_S, 1)
             switch("park", boundary + 5 * GATE_S, 1)
             gap_from = boundary + 2 * GATE_S
 
@@ -194,8 +194,8 @@ def phase_edges(schedule, bus_gap_s, output_overlap_s):
             cell = CELLS[incoming]
             closing = gap_from + bus_gap_s
             switch("park", closing - PARK_LEAD_S, 0)
+            switch(f"pb_n_{cell}", closing - GATE_S, 0)
             switch(f"pb_{cell}", closing, 1)
-            switch(f"pb_n_{cell}", closing + GATE_S, 0)
             switch(f"pg_n_{cell}", closing + GATE_S, 0)
             switch(f"pg_{cell}", closing + 2 * GATE_S, 1)
         sampler, drive = incoming, new_drive

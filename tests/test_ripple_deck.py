@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from isecop import model
+from isecop import model, ripple_phases
 
 ROOT = Path(__file__).resolve().parents[1]
 FIRST_SLOT_S = 10e-6
@@ -10,6 +10,13 @@ SLOTS = 12
 
 def deck_lines():
     return (ROOT / "tb/ripple.sp").read_text().splitlines()
+
+
+def deck_timing():
+    marker = next(line for line in deck_lines() if line.startswith(ripple_phases.BEGIN))
+    gap = float(re.search(r"--bus-gap-ns (\S+)", marker)[1])
+    overlap = float(re.search(r"--overlap-ns (\S+)", marker)[1])
+    return gap * 1e-9, overlap * 1e-9
 
 
 def schedule():
@@ -49,7 +56,7 @@ def test_phase_lines_follow_the_model_schedule():
         words = line.split(maxsplit=3)
         if len(words) == 4 and words[1].endswith("_L") and words[0] == "V" + words[1][:-2]:
             sources[words[1][:-2]] = words[3]
-    expected = model.phase_edges(schedule())
+    expected = model.phase_edges(schedule(), *deck_timing())
     assert len(sources) == len(expected) == 49
     for line, edges in expected.items():
         assert deck_levels(sources[model.line_port(line)]) == levels(edges), line
@@ -57,7 +64,7 @@ def test_phase_lines_follow_the_model_schedule():
 
 def test_every_phase_line_swings_to_vdda_through_its_wire():
     text = "\n".join(deck_lines())
-    for line in model.phase_edges(schedule()):
+    for line in model.phase_edges(schedule(), *deck_timing()):
         port = model.line_port(line)
         assert f"B{port} {port}_S 0 V=v(VDDA)*v({port}_L)" in text
         assert f"X{port} {port}_S {port} phase_wire" in text
@@ -67,3 +74,11 @@ def test_bank_instance_is_one_line():
     bank = [line for line in deck_lines() if line.startswith("Xbank ")]
     assert len(bank) == 1
     assert bank[0].split()[-1] == "copier_bank"
+
+
+def test_phase_lines_are_as_the_generator_writes_them(tmp_path):
+    deck = tmp_path / "ripple.sp"
+    deck.write_text((ROOT / "tb/ripple.sp").read_text())
+    gap, overlap = deck_timing()
+    ripple_phases.rewrite(deck, gap, overlap)
+    assert deck.read_text() == (ROOT / "tb/ripple.sp").read_text()
