@@ -134,11 +134,11 @@ VDDL_FIGURES := bus_pairs vddl_glitch_fc recovered_error_pct
 
 runs-vddl: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp vddl_loss
-	$(RUNS_SIM) vddl --corner tt --at late=0 --out build/runs/vddl_loss
-	$(RUNS_RECORD) record vddl_loss vddl $(VDDL_FIGURES)
+	$(RUNS_SIM) vddl_loss --corner tt --out build/runs/vddl_loss
+	$(RUNS_RECORD) record vddl_loss vddl_loss $(VDDL_FIGURES)
 	$(RUNS_RECORD) stamp vddl_late
-	$(RUNS_SIM) vddl --corner tt --at late=1 --out build/runs/vddl_late
-	$(RUNS_RECORD) record vddl_late vddl $(VDDL_FIGURES)
+	$(RUNS_SIM) vddl_late --corner tt --out build/runs/vddl_late
+	$(RUNS_RECORD) record vddl_late vddl_late $(VDDL_FIGURES)
 
 # VDDA ramped under loads that already stand at 1.5 V
 runs-power: sequencer build/layout/copier_bank.gds

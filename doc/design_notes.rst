@@ -357,6 +357,49 @@ either. A run near 150 s would need both fewer points (trtol 7 without stops)
 and a phase generator of under about 200 transistors, which the 48 phase lines
 at VDDA leave little room for. ``macro_cpu`` stays open.
 
+Timestep too small at xref.n1s
+------------------------------
+
+Every "timestep too small" of a whole-macro deck has named ``xref.n1s``, the
+source of the reference's first cascode, whatever was switching at the time.
+ngspice's convergence check walks the node equations in order, records the
+first node whose update is over its tolerance and returns. When a step is
+lost on a device's own non-convergence flag, no node is recorded and the
+message repeats the last one. ``xref.n1s`` is equation 1 of every macro deck, since
+Xref is the deck's first instance, so an early iteration of almost any step
+records it. At the stop of the trtol 7 run (70.0258 us) the reference's nodes
+moved by under 1 uV over the last ten time points, while the admission RC of
+the phase generator crossed the clear inverter's threshold. The node is not
+the cause, and the stops were found where the circuit switches:
+
+- The first phase generator's level shifters had no reset. On a VDDL ramp
+  each one sat undriven until VDDL reached its flip voltage and then
+  resolved from a balanced latch, and the first VDDL decks stopped there
+  (VDDL near 0.65 V). That cause is read from the netlist and the time of the
+  stop, since the first design was not run again. The second phase generator holds every SAMPLE, TEST and
+  VALID shifter low while the monitor sees VDDL away, and a shifter leaves
+  that state only when its input drives it.
+- The ramps of the first VDDL decks came from B sources with ``pwl()``, which
+  give ngspice no breakpoint, so the corner of each ramp fell inside a step.
+  VDDL's return ended 5 ns after a CLK edge. The decks now use PWL sources.
+- With the sequencer as kit transistors at reltol 1e-4, the transient stopped
+  at 203.3 us as VDDL passed 0.40 V (the flip-flops of the reset synchroniser
+  and the slot register were resolving their power-up state there) and, with
+  RST_N held low over the ramp, at a later CLK edge (260.0 us). The VDDL loss
+  deck with kit flip-flops stopped at CLK edges at 60.0, 70.0 and 90.0 us
+  before any VDDL event (steps of at most 0.1 us, trtol 1 and 7, and 0.5 us),
+  as the first macro decks with kit flip-flops did. The sequencer bench holds
+  the same cells at reltol 1e-3, which the held gates of the macro do not
+  allow.
+
+The VDDL loss run therefore co-simulates the sequencer and scales its outputs
+by VDDL, so the phase generator sees them fall and return with the supply
+while Icarus keeps its state. The run with VDDL powered after VDDA needs the
+flip-flops' own power-up state, so it keeps the kit cells and stays open
+(``vddl_late`` in ``signoff/pending``). The logic bench covers every power-up
+state of the slot flip-flops, and VALID keeps any state with two cells or a
+clashing DRIVE off BUS.
+
 Hold nodes at the start
 -----------------------
 

@@ -231,8 +231,7 @@ One level shifter slowed
 The patch ``tests/cases/slow_shifter.patch`` is a deliberate test change. It
 writes the SAMPLE1 shifter out in place of its ``level_shifter`` instance and
 pulls its inverted output up through two pMOS in series into 0.98 pF of
-cap_cmim, so A1's sample phase ends and its gate switch opens about 200 ns
-late. ``make runs-shifter`` runs the bench on the working tree, copies
+cap_cmim, so A1's gate switch opens about 200 ns late. ``make runs-shifter`` runs the bench on the working tree, copies
 the project to ``build/runs/shifter_copy``, applies the patch there and runs
 the bench again. The bench is the macro bench with the phase lines saved. It
 prints the macro's copy error, the time from the fall of SAMPLE1 (and SAMPLE2)
@@ -255,30 +254,35 @@ in the patched copy.
      - Patched, extracted
      - Verdict
    * - SAMPLE1 fall to A1's gate switch open
-     - 2.72 ns
-     - 202.8 ns
+     - 2.28 ns
+     - 196.8 ns
      - A1 opens late
    * - BUS closings in 16 slots
      - 16
      - 16
      - no closing missed
    * - BUS gap at the 15 slot boundaries
-     - 26.19 to 26.28 ns
-     - 26.19 to 45.41 ns
-     - the boundary after A1's slot waits for A1
+     - 25.99 to 26.04 ns
+     - 26.00 to 26.04 ns
+     - every gap counts from the last steering open
    * - times two BUS steerings were closed together, and gate switches closed
        on an open BUS steering
      - 0 and 0
      - 0 and 0
      - phase order kept
    * - copy_error_transient_pct, all eight cells
-     - 0.072 (A1)
-     - 0.083 (A1)
+     - 0.067
+     - 0.113
      - within 1.5 %
 
-The interlock held A2's BUS steering open until A1's had opened, so the gap
-at that boundary grew to 45.4 ns and the order was kept. Only A1's copy moved,
-from 0.072 to 0.083 %, and this run does not show why.
+Both runs are of the second phase generator, at commit b2d1215. A1's BUS
+steering opened only after its late gate switch, and the admission RC started
+from that opening, so the boundary after A1's slot moved by the shifter's
+delay and its gap stayed at 26 ns. A2 took BUS about 197 ns late, and the worst
+copy error moved from 0.067 to 0.113 %, which this run does not trace to a
+cell or a cause. The
+first phase generator stretched the gap at that boundary to 45.4 ns instead
+(runs at 1e1b226 and 7b4b22b).
 
 The slowed shifter first pulled its output up through a starved pMOS (L 14.3
 um) into 216 fF. With that device the patched macro's operating point failed

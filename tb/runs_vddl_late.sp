@@ -1,13 +1,11 @@
-ISECOP whole macro with VDDL lost mid-round and restored, or powered after VDDA
+ISECOP whole macro with VDDL powered 100 us after VDDA and RST_N high
 
 * fixture as in tb/macro.sp, with the sequencer as kit transistors, because in
 * Icarus a sequencer without a reset holds its outputs at X and cannot show the
-* flops' power-up state. late=0 drops VDDL at 205 us, mid-slot, for 1 ms and
-* restores it. late=1 ramps VDDA over 100 us from 0 and VDDL 100 us after
-* that, with RST_N high
-* throughout. Neither forces a time point.
-.param vdd=3.3 vddl=1.2 vload=1.5 code=14 late=0
-.param t_back={late ? 210u : 1.225m}
+* flops' power-up state. VDDA ramps over 100 us from 0 V and VDDL 100 us after
+* that, with RST_N high throughout. No time point is forced.
+.param vdd=3.3 vddl=1.2 vload=1.5 code=14
+.param t_back=210u
 .option method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu
 .tran 1u {t_back + 170u} 0 0.1u
 
@@ -35,12 +33,8 @@ Xseq VDDL 0 CLK RST_N TEST_EN
 + TEST_MODE VALID sequencer
 
 * supplies
-* The ramps are PWL sources, so that ngspice steps onto their corners.
-.param vdda_start={late ? 0 : vdd} vddl_start={late ? 0 : vddl} vddl_mid={late ? vddl : 0}
-.param t_edge={late ? 200u : 205u} t_off={late ? 1m : 1.215m}
-VDDA VDDA 0 PWL(0 {vdda_start} 100u {vdd})
-VDDL VDDL 0 PWL(0 {vddl_start} {t_edge} {vddl_start} {t_edge + 10u} {vddl_mid} {t_off} {vddl_mid}
-+ {t_off + 10u} {vddl})
+VDDA VDDA 0 PWL(0 0 100u {vdd})
+VDDL VDDL 0 PWL(0 0 200u 0 {t_back} {vddl})
 
 * trim code on static pins, which follow VDDA
 ET4 TRIM4 0 VDDA 0 {floor(code/16)}
@@ -52,8 +46,7 @@ ET0 TRIM0 0 VDDA 0 {(code-2*floor(code/2))}
 * clock, reset and test request through 1 kOhm with 5 ns edges
 VCLK CLKS 0 PULSE(0 {vddl} 9.995u 5n 5n 4.995u 10u)
 RCLK CLKS CLK 1k
-.param reset_start={late ? vddl : 0}
-VRST RSTS 0 PWL(0 {reset_start} 5u {reset_start} 5.005u {vddl})
+VRST RSTS 0 {vddl}
 RRST RSTS RST_N 1k
 VTEN TENS 0 0
 RTEN TENS TEST_EN 1k
@@ -108,10 +101,7 @@ echo "bus_pairs = $&bus_pairs"
 * charge that each output gains or loses over 30 us from the start of each
 * VDDL edge, against its own mean over the 5 us before the edge
 let worst_fc = 0
-compose edges values 205e-6 1.215e-3
-if t_back < 500e-6
-  compose edges values 200e-6 200e-6
-end
+compose edges values 200e-6 200e-6
 let k = 0
 while k < 4
   if k = 0
