@@ -72,6 +72,7 @@ CLOCK_RATE_RUNS = ("clock_200k_tt", "clock_200k_ss", "clock_50k_ff")
 CLOCK_RATE_FIGURES = ["clock_khz", "copy_error_round1_pct", "copy_error_round2_pct",
                       "valid_after_reset_us"]
 POWER_UP_FIGURES = ["power_up_sink_peak_ua", "power_up_sink_clear_vdda_v"]
+VDDL_FIGURES = ["bus_pairs", "vddl_glitch_fc", "recovered_error_pct"]
 RIPPLE_PHASES = (0, 45, 90, 135)
 RIPPLE_FIGURES = ["master_pp_pct", "output_error_pct"]
 COPY_LIMIT_PCT = 1.5
@@ -614,6 +615,21 @@ def render(data):
     add(*list_table(["Corner", "Peak sink per output (uA)", "VDDA when under 2 uA (V)", "Run"], rows,
                     [10, 30, 30, 30]))
 
+    heading("Logic supply loss", "~")
+    vddl = data["vddl_loss"]
+    par("While VDDL is below the phase generator's monitor threshold (0.53 V at ff to 0.75 V at",
+        "ss), every gate",
+        "switch, BUS steering and TEST steering is open, the master parks on its keeper and every",
+        "output stays on the cell that was driving it, so the outputs droop at the hold rate. When",
+        "VDDL returns, nothing moves until the sequencer holds exactly one of SAMPLE and TEST with",
+        "DRIVE on the sampling cell's twin, and refresh then resumes from the sequencer's state.",
+        f"In the recorded run VDDL falls to 0 V mid-slot for 1 ms and returns ({vddl['name']},",
+        f"{vddl['commit']}, ``make runs-vddl``): {vddl['bus_pairs']} times were two steerings on",
+        f"BUS, the largest charge an output took from either VDDL edge was {vddl['vddl_glitch_fc']}",
+        f"fC, and two rounds after the return every output was within {vddl['recovered_error_pct']} %",
+        "of the master. VDDL powered up after VDDA with RST_N high has no recorded run yet (see",
+        "``signoff/pending``).")
+
     heading("Supply ripple", "~")
     ripple = data["ripple"]
     par("Each cell freezes the master at the phase of any supply ripple that its sampling edge",
@@ -880,6 +896,13 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
         check_recorded(section, title, name, [number(figures["power_up_sink_peak_ua"]) + " uA"])
         data["power_up"].append({"name": name, "commit": f"commit {commit}", "corner": corner,
                                  **{key: number(value) for key, value in figures.items()}})
+
+    title = "VDDL lost and restored"
+    section = recorded_section(runs_text, title)
+    commit, figures = recorded(root / records_path, "vddl_loss", VDDL_FIGURES)
+    check_recorded(section, title, "vddl_loss", [number(figures["vddl_glitch_fc"]) + " fC"])
+    data["vddl_loss"] = {"name": "vddl_loss", "commit": f"commit {commit}",
+                         **{key: number(value) for key, value in figures.items()}}
 
     data["ripple"] = {}
     for row in ("ripple_master", "ripple_output"):

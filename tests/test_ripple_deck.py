@@ -4,8 +4,6 @@ from pathlib import Path
 from isecop import model, ripple_phases
 
 ROOT = Path(__file__).resolve().parents[1]
-FIRST_SLOT_S = 10e-6
-SLOTS = 12
 
 
 def deck_lines():
@@ -17,15 +15,6 @@ def deck_timing():
     gap = float(re.search(r"--bus-gap-ns (\S+)", marker)[1])
     overlap = float(re.search(r"--overlap-ns (\S+)", marker)[1])
     return gap * 1e-9, overlap * 1e-9
-
-
-def schedule():
-    slots = []
-    for slot in range(SLOTS):
-        pointer = slot % 8
-        drive = tuple(1 <= (pointer - k) % 8 <= 4 for k in range(4))
-        slots.append((FIRST_SLOT_S + slot * model.SLOT_S, pointer, drive))
-    return slots
 
 
 def levels(edges):
@@ -56,7 +45,7 @@ def test_phase_lines_follow_the_model_schedule():
         words = line.split(maxsplit=3)
         if len(words) == 4 and words[1].endswith("_L") and words[0] == "V" + words[1][:-2]:
             sources[words[1][:-2]] = words[3]
-    expected = model.phase_edges(schedule(), *deck_timing())
+    expected = model.phase_edges(ripple_phases.schedule(), *deck_timing())
     assert len(sources) == len(expected) == 49
     for line, edges in expected.items():
         assert deck_levels(sources[model.line_port(line)]) == levels(edges), line
@@ -64,7 +53,7 @@ def test_phase_lines_follow_the_model_schedule():
 
 def test_every_phase_line_swings_to_vdda_through_its_wire():
     text = "\n".join(deck_lines())
-    for line in model.phase_edges(schedule(), *deck_timing()):
+    for line in model.phase_edges(ripple_phases.schedule(), *deck_timing()):
         port = model.line_port(line)
         assert f"B{port} {port}_S 0 V=v(VDDA)*v({port}_L)" in text
         assert f"X{port} {port}_S {port} phase_wire" in text
