@@ -15,7 +15,7 @@ SIM_AT := $(if $(T),--at temp=$(T)) $(if $(VDD),--at vdd=$(VDD))
 RAMPS ?= 1u,10m
 comma := ,
 
-.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple runs-vddl model datasheet datasheet-check curves layout clean
+.PHONY: all env tables sequencer sim trim flow test pytest signoff pending runs runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple runs-vddl runs-vddl-late model datasheet datasheet-check curves layout clean
 
 all: sequencer
 
@@ -129,13 +129,16 @@ runs-rate: sequencer build/layout/copier_bank.gds
 	$(RUNS_SIM) clock_rate --corner ff --at period=20u --out build/runs/clock_50k_ff
 	$(RUNS_RECORD) record clock_50k_ff clock_rate $(RATE_FIGURES)
 
-# VDDL lost for 1 ms mid-round, and VDDL powered 100 us after VDDA with RST_N high
+# VDDL lost for 1 ms mid-round
 VDDL_FIGURES := bus_pairs vddl_glitch_fc recovered_error_pct
 
 runs-vddl: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp vddl_loss
 	$(RUNS_SIM) vddl_loss --corner tt --out build/runs/vddl_loss
 	$(RUNS_RECORD) record vddl_loss vddl_loss $(VDDL_FIGURES)
+
+# kept out of make runs: it stops before VDDL is up (vddl_late in signoff/pending)
+runs-vddl-late: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp vddl_late
 	$(RUNS_SIM) vddl_late --corner tt --out build/runs/vddl_late
 	$(RUNS_RECORD) record vddl_late vddl_late $(VDDL_FIGURES)

@@ -282,6 +282,56 @@ extracted bank, no mismatch) changed only as each case needs.
        that results, and the supply ripple that the outputs hold under.
      - recorded runs ``make runs-rate``, ``make runs-power`` and ``make
        runs-ripple`` (``doc/runs.rst``)
+   * - 24
+     - The phase generator and the co-simulated sequencer cost about 90 % of
+       each macro run (319 s of CPU at tt against 29 to 33 s with the phase
+       lines from sources). The block held 436 transistors, 332 of them VDDA
+       logic, and about 25 nodes switched one after another after each CLK
+       edge.
+     - breaks the CI aim
+     - A second phase generator (design notes): 391 transistors, an RC
+       admission delay in place of the starved delay, VALID from the
+       sequencer in place of the request chain. It took as many time points as
+       the first, and the 150 s aim is not met (macro_cpu in the pending
+       list).
+     - the macro bench's rusage at tt; the attempts in the design notes
+   * - 25
+     - PG_N was made before PG, so the dummy turned on before its gate switch
+       opened and the compensation was left to edge timing.
+     - the named technique is not shown
+     - PG waits for PG_N low, and PG_N for PB low, so the dummy is on only
+       while its gate switch is open. The phase generator bench counts any
+       instant with both on. A bench of one cell shows the compensation.
+     - phase_order (dummy_order_violations) at three corners and the crossed
+       corners; dummy_compensation at tt, ss and ff
+   * - 26
+     - The model was compared with a copy run at the tt phase timing at every
+       corner, and fixed the BUS gap at 26 ns.
+     - agreement shown against the wrong circuit at two corners
+     - The model bench runs the macro bench itself at each corner and gives
+       the model that run's BUS gap and overlap.
+     - model_agreement at tt, ss and ff
+   * - 27
+     - With VDDL lost and restored the outputs lost 157 to 160 fC each, and
+       the all-clear admitted every cell whose SAMPLE was high, so a power-up
+       state with two bits set would put two cells on BUS.
+     - output error at a mode change, possible BUS fight
+     - A VDDL monitor holds the SAMPLE, TEST and VALID shifters low, every
+       steering opens and the DRIVE latches hold. Admission needs VALID
+       (exactly one of SAMPLE and TEST, DRIVE on the twin), which the
+       sequencer decodes from its flops.
+     - the recorded run vddl_loss; the logic bench from every power-up state;
+       the VDDL-after-VDDA run is still open (vddl_late)
+   * - 28
+     - Every deck with a VDDL edge stopped with timestep too small at
+       ``xref.n1s``.
+     - a run that cannot be made
+     - The node is the matrix's first equation, named when a device's own
+       convergence flag loses the step. The causes found were the unreset
+       shifters and B-source ramps, both removed, and the kit flip-flops of the
+       sequencer at reltol 1e-4, which still stop the run with VDDL after VDDA.
+     - the recorded runs vddl_loss and vddl_late (design notes, timestep too
+       small at xref.n1s)
 
 Review of the second phase generator
 ------------------------------------

@@ -79,6 +79,10 @@ VL3 L3 0 {vload}
 + v(xbank.xa0.d)=0 v(xbank.xa1.d)=0 v(xbank.xa2.d)=0 v(xbank.xa3.d)=0
 + v(xbank.xb0.d)=0 v(xbank.xb1.d)=0 v(xbank.xb2.d)=0 v(xbank.xb3.d)=0
 
+* master at the BUS terminal of the mirror, outputs at the bank's pins
+.probe i(Xmir,6)
+.probe i(Xbank,5) i(Xbank,6) i(Xbank,7) i(Xbank,8)
+
 .control
 save VDDA VDDL xmir:bus#branch TEST_H PARK
 save PB_A0 PB_A1 PB_A2 PB_A3 PB_B0 PB_B1 PB_B2 PB_B3
