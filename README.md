@@ -70,12 +70,12 @@ that resistor.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| function_typical, copy_error_pct | at most 1.5 % | 0.214 (0.068 transient + 0.146 noise estimate) | | |
-| function_corners, copy_error_pct | at most 1.5 % | 0.214 | 0.175 | 0.222 |
-| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.221 to 0.254 | 0.211 to 0.255 | 0.201 to 0.256 |
+| function_typical, copy_error_pct | at most 1.5 % | 0.213 (0.067 transient + 0.146 noise estimate) | | |
+| function_corners, copy_error_pct | at most 1.5 % | 0.213 | 0.171 | 0.223 |
+| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.224 to 0.253 | 0.209 to 0.254 | 0.202 to 0.265 |
 | drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.248 to 0.314 | 0.234 to 0.319 | 0.264 to 0.311 |
-| supply_current | at most 15 uA | 7.04 | | |
-| handover_glitch (stretch) | at most 50 fC | 11.2 | 11.9 | 11.4 |
+| supply_current | at most 15 uA | 7.30 | | |
+| handover_glitch (stretch) | at most 50 fC | 14.3 | 14.0 | 16.1 |
 | trimmed_master, 10 seeds | at most 3 % | 0.02 to 0.74 | 0.02 to 0.55 | 0.04 to 0.85 |
 | untrimmed_spread (reported), 10 seeds | | 0.8 to 6.7 | 4.6 to 13.9 | 9.6 to 20.9 |
 | trim_lsb, 10 seeds | at most 2 % | 1.41 to 1.56 | 1.26 to 1.39 | 1.60 to 1.77 |
@@ -86,20 +86,23 @@ that resistor.
 | hold_loop_margin | at least 45 deg | 90.1 (4.90 MHz) | 90.1 (4.69 MHz) | 90.1 (5.48 MHz) |
 | sample_loop_margin | at least 45 deg | 89.8 (0.238 MHz) | 89.8 (0.200 MHz) | 89.8 (0.279 MHz) |
 | sequencer_schedule (own) | none failed | 0 | 0 | 0 |
-| bus_gap (own) | 10 to 100 ns | 26.2 to 26.4 | 22.8 to 23.0 | 31.8 to 31.9 |
-| output_overlap (own) | 0 to 30 ns | 1.62 | 2.24 to 2.25 | 1.36 to 1.37 |
+| bus_gap (own) | 10 to 100 ns | 26.1 to 26.2 | 31.1 to 31.2 | 22.1 to 22.2 |
+| output_overlap (own) | 0 to 30 ns | 4.17 | 4.27 to 4.28 | 4.41 to 4.42 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
-| phase_order (own) | none failed | 0 | 0 | 0 |
+| phase_order (own), the dummy on with its gate switch closed among the faults | none failed | 0 | 0 | 0 |
+| shifter_skew (own), 4 seeds | at most 3.3 ns | 1.89 to 2.01 | 2.21 to 2.65 | 1.94 to 1.97 |
+| valid_flip_order (own), 4 seeds | at least 0 mV | 60.9 to 92.9 | 54.0 to 86.8 | 55.6 to 84.1 |
+| dummy_compensation (own), share of the held error that the dummy removes | at least 0 % | 64.4 | 72.9 | 61.5 |
 | headroom (own), 4 seeds, vload 1.0 and 2.0 V | at least 100 mV | 124.6 to 130.7 | 107.5 to 115.6 | 109.3 to 115.8 |
 | ripple_master (own), 100 mV on VDDA at 1 MHz and 100 kHz, four phases | at most 1 % | 0.34 to 0.53 | 0.41 to 0.70 | 0.30 to 0.42 |
-| ripple_output (own), the same runs | at most 1.5 % | 0.15 to 0.33 | 0.10 to 0.32 | 0.14 to 0.29 |
-| model_agreement, model against the macro bench | at most 0.3 pp | 0.013 (0.054 against 0.067) | 0.002 (0.0125 against 0.0147) | 0.035 (0.054 against 0.089) |
+| ripple_output (own), the same runs | at most 1.5 % | 0.16 to 0.34 | 0.11 to 0.33 | 0.15 to 0.30 |
+| model_agreement, model against the macro bench at its own BUS gap and overlap | at most 0.3 pp | 0.0085 | 0.0028 | 0.031 |
 | model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
 | logic_bench | none failed | 0 | | |
 | logic_reset | none unknown | 0 | | |
 | flow_routing | no violation | 0 | | |
-| flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.325 (hold) | | |
-| flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.106 (hold) | | |
+| flow_slack_slow, 1.08 V and 125 C, 5 % derate | at least 0 ns | 0.343 (hold) | | |
+| flow_slack_fast, 1.32 V and -40 C, 5 % derate | at least 0 ns | 0.112 (hold) | | |
 
 The headroom row is the least saturation margin (vds − vdsat, or vsd − vsdat
 for a pMOS, from the PSP operating point) over every device of the reference,
@@ -123,17 +126,15 @@ unity-gain frequency is within 4 % of gm/C of the memory device over the hold
 node (0.244 MHz at tt, printed as sample_unity_estimate_hz), because the
 capacitance at the cascode drain and BUS adds a little to C_H.
 
-Every figure in the table but drawn_copy_accuracy comes from `make signoff`,
-which ran `signoff run` whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
-`signoff/isecop.toml` at commit eb6ba22, and each configuration ended in
-SIGNOFF PASS. The isecop configuration's rows took 38 minutes on 8 cores
-beside other runs. Where a row has samples or loads, the range covers all
-its runs. The macro rows of `signoff/isecop.toml` simulate the bank extracted
-and the other blocks schematic, and signoff labels them schematic because not
-every block is drawn. The unity-gain frequencies of the loop rows come from
-`signoff sim signoff/isecop.toml loop` at each corner. The model rows give the
-model's and the transistors' copy errors in parentheses, both without the
-sampled noise.
+Every figure in the table comes from `make signoff`, which ran `signoff run`
+whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
+`signoff/isecop.toml` at commit 7a45930, and each configuration ended in
+SIGNOFF PASS. Where a row has samples or loads, the range covers all its runs.
+The macro rows of `signoff/isecop.toml` simulate the bank extracted and the
+other blocks schematic, and signoff labels them schematic because not every
+block is drawn. The unity-gain frequencies of the loop rows come from
+`signoff sim signoff/isecop.toml loop` at each corner. The model row compares
+the model's copy error with the macro bench's, both without the sampled noise.
 
 drawn_copy_accuracy is judged on `tb/bank.sp`, which holds the extracted copier
 bank alone, because a row of kind analog needs every block of its bench drawn.
@@ -226,16 +227,15 @@ the violations left after detailed routing and each corner's worst setup or
 hold slack from the flow's reports, in about 2 minutes. Hold sets both slacks,
 because the 10 us clock leaves about 8 us of setup slack.
 
-One tt macro run logged 445 s of analysis on one ngspice thread in the
+One tt macro run logged 443 s of analysis on one ngspice thread in the
 `make signoff` above (KLU, gear, reltol 1e-4, steps of at most 0.1 us, eight
-runs side by side with other runs on the machine), and the 27 macro runs of the
-models configuration 237 minutes, against 868 s for one run with the sequencer
-as kit transistors and 150 s aimed at. The phase generator holds 436 of the
-run's 580 transistors, and most time points fall in the 40 ns after each CLK
-edge, where its gates switch in turn. The shortfall stands in `signoff/pending`
-(macro_cpu), and `doc/design_notes.rst` gives the profile and the attempts.
-The sequencer bench takes 98 to 107 s of CPU at each corner and the phase
-generator bench 124 to 156 s, in the same run.
+runs side by side), 453 s at ss and 412 s at ff, and the 27 macro runs of the
+models configuration 228 minutes, against 150 s aimed at. The model bench adds
+one macro run at each corner. The second phase generator holds 391 of the
+run's 535 transistors, and most time points fall in the 40 ns after each CLK
+edge, where its gates switch in turn. The shortfall stands in
+`signoff/pending` (macro_cpu), and `doc/design_notes.rst` gives the profile
+and the attempts.
 
 The crossed corners of `doc/crossed_corners.rst` (process against the other
 ends of the temperature and supply ranges, against the opposite resistor and
