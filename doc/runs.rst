@@ -94,11 +94,13 @@ discharged hold nodes are set by their schematic names and signoff renames
 them in the extracted bank. Their copy errors are the transient part alone
 (copy_error_transient_pct, measured as in the macro bench), without the
 sampled-noise estimate that the macro bench's post step adds. The figures
-below were made on the design of this revision: the keeper released by the
-delayed all-clear and the bank with its VSS track between BUS and the outputs.
-The test-mode runs, the 1 ms run at ff and the unpatched shifter run were
-made at commit 1e1b226, after RST_N got its synchroniser, and the patched
-shifter run at commit 7b4b22b. The runs with CLK running take steps of
+below name their commits. The test-mode runs and the 1 ms run at ff were made
+at commit 1e1b226, on the first phase generator with the keeper released by
+the delayed all-clear, and were not made again on the second phase generator.
+The slowed-shifter runs and the VDDL runs were made on the second phase
+generator. The power-up, 300 mV ripple and CLK rate runs were made at the
+commits that their sections name, on the first phase generator, and were not
+made again. The runs with CLK running take steps of
 at most 0.1 us as in the macro bench, and the runs with CLK stopped steps of up
 to 1 us. The same runs made before the synchroniser, with every slot 20 us
 earlier, gave the same figures within the last digit given here, except the

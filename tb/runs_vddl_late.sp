@@ -102,8 +102,9 @@ let flag = count gt 1.5
 let bus_pairs = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 echo "bus_pairs = $&bus_pairs"
 
-* charge that each output gains or loses over 30 us from the start of each
-* VDDL edge, against its own mean over the 5 us before the edge
+* glitch charge of each output over each VDDL ramp and 2 us either side of
+* it, against the output's mean over the 2 us that follow, as the macro bench
+* takes a handover glitch
 let worst_fc = 0
 compose edges values 200e-6 200e-6
 let k = 0
@@ -122,12 +123,12 @@ while k < 4
   end
   let e = 0
   while e < 2
-    let from = edges[e] - 7e-6
-    let to = edges[e] - 2e-6
-    let finish = edges[e] + 30e-6
-    meas tran before avg iout from=$&from to=$&to
-    let excess = iout - before
-    meas tran q integ excess from=$&to to=$&finish
+    let from = edges[e] - 2e-6
+    let to = edges[e] + 12e-6
+    let settled = to + 2e-6
+    meas tran after avg iout from=$&to to=$&settled
+    let excess = iout - after
+    meas tran q integ excess from=$&from to=$&to
     let q_fc = abs(q) * 1e15
     echo "output $&k edge $&e charge_fc $&q_fc"
     if q_fc > worst_fc
