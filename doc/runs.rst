@@ -334,6 +334,67 @@ runs do not show which junction carries it. The current stops once VDDA is
 within about a junction drop of the load, so a load that never stands more
 than about 0.6 V above VDDA draws none.
 
+VDDL lost and restored
+~~~~~~~~~~~~~~~~~~~~~~
+
+VDDL ramps from 1.2 V to 0 V in 10 us from 205 us, mid-slot with A1 sampling,
+stays at 0 V for 1 ms and ramps back to 1.2 V by 1.225 ms, with RST_N high and
+CLK running throughout. The deck (``tb/runs_vddl_loss.sp``) co-simulates the
+sequencer and multiplies each of its outputs by VDDL over 1.2 V, so the phase
+generator sees them fall and return with the supply while Icarus keeps its
+state and goes on counting slots. It prints the number of times two of the BUS
+and TEST steerings were closed together over the whole run, each output's
+glitch charge over each VDDL ramp and 2 us either side of it (against the
+output's mean over the next 2 us, as the macro bench takes a handover glitch),
+and each output against the master over the slot that ends 160 us after VDDL
+is back.
+No time point is forced.
+
+Run vddl_loss at tt (27 C, 3.3 V), commit 8adc0e8, made by ``make runs-vddl`` with
+``signoff sim tb/runs.toml -j 1 --samples 0 vddl_loss --corner tt --out build/runs/vddl_loss``,
+1084 s of analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Output
+     - Glitch over the fall of VDDL
+     - Glitch over its return
+     - Error two rounds after the return
+   * - OUT0
+     - 0.462 fC
+     - 55.3 fC
+     - 0.161 %
+   * - OUT1
+     - 4.7 fC
+     - 0.566 fC
+     - 0.165 %
+   * - OUT2
+     - 0.459 fC
+     - 0.57 fC
+     - 0.201 %
+   * - OUT3
+     - 0.455 fC
+     - 80.3 fC
+     - 0.0373 %
+
+Two steerings never held BUS together, the fall of VDDL moved no output by
+more than 4.7 fC, and every output is within 0.20 % of the master two rounds
+after the return. On the return OUT0 and OUT3 took 55.3 and 80.3 fC, over the
+50 fC of the handover glitch row, where the first phase generator gave 157 to
+160 fC on three outputs. Icarus counted slots through the loss, so on the
+return the DRIVE latches, held since 205 us, moved to the sequencer's new
+state as soon as VALID armed them. This run does not show which part of those
+handovers carries the charge. The figure is listed in ``signoff/pending``
+(vddl_glitch).
+
+The case with VDDL powered 100 us after VDDA and RST_N high
+(``tb/runs_vddl_late.sp``, ``make runs-vddl-late``) needs the flip-flops' own
+power-up state, so it keeps the sequencer as kit transistors. It stops with
+timestep too small at 203.3 us, as VDDL passes 0.40 V, and has given no figure
+(vddl_late in ``signoff/pending``).
+
 Supply ripple at 300 mV
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -100,7 +100,7 @@ SEQUENCER_FUNCTIONS = {
     "SAMPLE": "cell s samples the master while SAMPLE[s] is high (A0 to A3, then B0 to B3)",
     "DRIVE": "OUT_k is driven by A_k while DRIVE[k] is high, otherwise by B_k",
     "TEST": "test mode, BUS steered to the TEST pin",
-    "VALID": "exactly one of SAMPLE and TEST is high, decoded from their flip-flops",
+    "VALID": "exactly one of SAMPLE and TEST is high, with DRIVE on the sampling cell's twin, decoded from the flip-flops",
 }
 
 
@@ -624,11 +624,12 @@ def render(data):
         "VDDL returns, nothing moves until the sequencer holds exactly one of SAMPLE and TEST with",
         "DRIVE on the sampling cell's twin, and refresh then resumes from the sequencer's state.",
         f"In the recorded run VDDL falls to 0 V mid-slot for 1 ms and returns ({vddl['name']},",
-        f"{vddl['commit']}, ``make runs-vddl``): {vddl['bus_pairs']} times were two steerings on",
-        f"BUS, the largest charge an output took from either VDDL edge was {vddl['vddl_glitch_fc']}",
-        f"fC, and two rounds after the return every output was within {vddl['recovered_error_pct']} %",
-        "of the master. VDDL powered up after VDDA with RST_N high has no recorded run yet (see",
-        "``signoff/pending``).")
+        f"{vddl['commit']}, ``make runs-vddl``): two steerings held BUS together {vddl['bus_pairs']} times,",
+        f"the largest glitch charge an output took over either VDDL ramp was",
+        f"{vddl['vddl_glitch_fc']} fC, on the return, which is over the 50 fC of a handover, and two",
+        f"rounds after the return every output was within {vddl['recovered_error_pct']} % of the master.",
+        "VDDL powered up after VDDA with RST_N high has no recorded run yet. Both stand in",
+        "``signoff/pending``.")
 
     heading("Supply ripple", "~")
     ripple = data["ripple"]

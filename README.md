@@ -307,7 +307,8 @@ the layout.
 | `make runs-ramp` | VDDA ramps of 1 us and 10 ms at ss and ff on the startup bench, recorded in `doc/runs.rst` |
 | `make runs-test`, `make runs-clock`, `make runs-shifter` | whole-macro runs on the extracted bank (TEST_EN toggled mid-slot with CLK running and stopped, CLK stopped for 1 ms at ff, one level shifter slowed by a patch on a copy), recorded in `doc/runs.rst` |
 | `make runs-rate`, `make runs-power` | whole-macro runs with CLK at 200 kHz (tt, ss) and 50 kHz (ff), and with VDDA ramped under loads already at 1.5 V (tt, ss, ff), recorded in `doc/runs.rst` |
-| `make runs-vddl` | whole-macro runs with the sequencer as kit transistors: VDDL lost for 1 ms mid-round and restored, and VDDL powered 100 us after VDDA with RST_N high, recorded in `doc/runs.rst` |
+| `make runs-vddl` | a whole-macro run with VDDL lost for 1 ms mid-round and restored, the sequencer co-simulated with its outputs following VDDL, recorded in `doc/runs.rst` |
+| `make runs-vddl-late` | VDDL powered 100 us after VDDA with RST_N high and the sequencer as kit transistors; it stops before VDDL is up and stays out of `make runs` (vddl_late in `signoff/pending`) |
 | `make runs` | every recorded run, each whole-macro run's figures and start commit entered in `doc/runs.json` |
 | `make layout` | draws the copier bank and runs DRC, LVS and extraction on it (`signoff run signoff/copier_bank.toml --only drc,lvs,pex -v`) |
 | `make doc/copier_bank_layout.png` | the picture of the drawn bank |
