@@ -62,7 +62,7 @@ flow:
 
 test: pytest signoff datasheet-check pending
 
-pytest: env
+pytest: env sequencer
 	$(PYTHON) -m pytest -q tests
 
 # the commit of the run, for the datasheet, since signoff's report hashes only
