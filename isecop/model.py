@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -39,6 +40,7 @@ CELL_PARAMETERS = ("memory_cell_injection", "memory_cell_first_injection", "memo
                    "memory_cell_glitch_fc")
 
 MACRO_DECK = Path("tb/macro.sp")
+COSIM_IMAGE = Path("build/sequencer/sequencer.vvp")
 MACRO_INCLUDE = ".include spice/isecop.spice"
 MACRO_FIGURES = ("copy_error_transient_pct", "bus_gap_ns", "bus_gap_min_ns", "bus_gap_max_ns",
                  "output_overlap_ns")
@@ -467,6 +469,8 @@ def macro_deck(deck_text, header, netlist, load_v, root=Path(".")):
         raise ModelError(f"{MACRO_DECK} has no line '{MACRO_INCLUDE}'")
     body = "\n".join(lines[1:-1])
     body = body.replace(MACRO_INCLUDE, f".include {root / 'spice' / 'isecop.spice'}")
+    # ngspice lowers the case of a .model line, so the image sits beside the deck
+    body = body.replace(f"$ROOT/{COSIM_IMAGE}", COSIM_IMAGE.name)
     body = body.replace("$ROOT", str(root))
     body = rename_hold_nodes(body, Path(netlist).read_text())
 
@@ -505,6 +509,8 @@ def macro_figures(log):
 
 def macro_run(header, netlist, folder, load_v):
     deck = macro_deck(MACRO_DECK.read_text(), header, netlist, load_v)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    shutil.copy(COSIM_IMAGE, Path(folder) / COSIM_IMAGE.name)
     log = ngspice.run(deck, folder, "macro")
     figures, errors = macro_figures(log)
     return figures, errors, analysis_seconds(log)

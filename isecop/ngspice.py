@@ -10,6 +10,8 @@ ERROR_PATTERNS = (
     re.compile(r"^\s*error\b", re.IGNORECASE),
     re.compile(r"\berror:", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"unable to open input file", re.IGNORECASE),
+    re.compile(r"mismatched XSPICE/co-simulator", re.IGNORECASE),
 )
 
 FIGURE_LINE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)\s*$")

@@ -280,7 +280,8 @@ def test_macro_deck_is_the_bench_at_the_corner(tmp_path):
     assert lines[1:3] == [f".include {header.resolve()}", f".include {netlist.resolve()}"]
     assert f".include {tmp_path.resolve() / 'spice' / 'isecop.spice'}" in lines
     assert model.MACRO_INCLUDE not in lines
-    assert "$ROOT" not in deck and f'"{tmp_path.resolve()}/build/sequencer/sequencer.vvp"' in deck
+    # ngspice lowers the case of the .model line, so the image is named beside the deck
+    assert "$ROOT" not in deck and 'sim_args=["sequencer.vvp"]' in deck
     # the corner's parameters come after the deck's own defaults
     assert lines[-4:] == [".param vdd=2.7", ".param vddl=1.08", ".param vload=2 code=14", ".end"]
     assert deck.index(".param vdd=3.3") < deck.index(".param vdd=2.7")
