@@ -31,7 +31,7 @@ tables: env
 
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer.vvp
+sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer.vvp build/sequencer/sequencer_powerup.vvp
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl isecop/stdcell_netlist.py $(VENV)/installed
 	mkdir -p build/sequencer
@@ -43,6 +43,20 @@ build/sequencer/sequencer.vvp: build/sequencer/sequencer.spice tb/sequencer_cosi
 	iverilog -g2012 -s sequencer_cosim -o $@ tb/sequencer_cosim.v build/sequencer/sequencer.v \
 		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v > build/sequencer/iverilog.log 2>&1 \
 		|| { cat build/sequencer/iverilog.log; exit 1; }
+
+# The co-simulation image of the late-VDDL run, with the flops held in a power-up
+# state until the first CLK edge from 205 us, when VDDL is up: pointer 5, SAMPLE
+# with A0 and B0 set (two cells of one pair), DRIVE 1010 (B0 and B2 drive, so
+# B0 would sample its own output) and TEST set, which VALID rejects. The next
+# state is B1 sampling, and the logic bench covers every other power-up state.
+POWERUP_STATE := 16'hA235
+POWERUP_RELEASE_NS := 205000
+
+build/sequencer/sequencer_powerup.vvp: build/sequencer/sequencer.spice tb/sequencer_cosim.v
+	iverilog -g2012 -s sequencer_cosim -DPOWERUP_STATE="$(POWERUP_STATE)" -DPOWERUP_RELEASE_NS=$(POWERUP_RELEASE_NS) \
+		-o $@ tb/sequencer_cosim.v build/sequencer/sequencer.v \
+		$(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v > build/sequencer/iverilog_powerup.log 2>&1 \
+		|| { cat build/sequencer/iverilog_powerup.log; exit 1; }
 
 sim: env sequencer build/layout/copier_bank.gds
 	@echo "make sim: tb/macro.sp at $(CORNER)$(if $(T), $(T) C)$(if $(VDD), $(VDD) V), reset and two refresh rounds with every"
@@ -97,7 +111,7 @@ SHIFTER_COPY := build/runs/shifter_copy
 SHIFTER_FIGURES := copy_error_transient_pct a1_gate_open_ns bus_gap_min_ns bus_gap_max_ns bus_closings \
 	bus_overlap_count gate_order_violations
 
-runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple runs-vddl
+runs: runs-ramp runs-test runs-clock runs-shifter runs-rate runs-power runs-ripple runs-vddl runs-vddl-late
 
 runs-test: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp test_running
@@ -137,7 +151,6 @@ runs-vddl: sequencer build/layout/copier_bank.gds
 	$(RUNS_SIM) vddl_loss --corner tt --out build/runs/vddl_loss
 	$(RUNS_RECORD) record vddl_loss vddl_loss $(VDDL_FIGURES)
 
-# kept out of make runs: it stops before VDDL is up (vddl_late in signoff/pending)
 runs-vddl-late: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp vddl_late
 	$(RUNS_SIM) vddl_late --corner tt --out build/runs/vddl_late

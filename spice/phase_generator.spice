@@ -60,6 +60,54 @@ XDN1 PG_N PG VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XDN2 PG_N PB VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 .ends cell_steering
 
+* arm latch and enable of one output pair, ARMED = NOR(LOST, ARMED_N) and
+* ARMED_N = NOR(PB_A, PB_B, ARMED): cleared while VDDL is away and set while
+* either cell of the pair holds BUS, so after VDDL returns the pair's output
+* steering moves only in the gap that ends a sample of its own cells.
+* EN = NOR(PARK_N, ARMED_N) enables the pair's DRIVE shifter.
+* delay table inverter W 0.3 in the latch, off the timing path
+.subckt pair_arm VDDA VSS PB_A PB_B LOST PARK_N EN
+XAP1 STACK1 LOST VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+XAP2 ARMED ARMED_N STACK1 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XAN1 ARMED LOST VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XAN2 ARMED ARMED_N VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XBP1 STACK2 PB_A VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+XBP2 STACK3 PB_B STACK2 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XBP3 ARMED_N ARMED STACK3 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XBN1 ARMED_N PB_A VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XBN2 ARMED_N PB_B VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XBN3 ARMED_N ARMED VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+* delay table inverter W 0.6 for the enable, which drives the shifter's two
+* enable gates, pMOS at twice the width for the two in series
+XEP1 STACK4 PARK_N VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
+XEP2 EN ARMED_N STACK4 VDDA sg13_hv_pmos w=2.4u l=0.5u
+XEN1 EN PARK_N VSS VSS sg13_hv_nmos w=0.6u l=0.6u
+XEN2 EN ARMED_N VSS VSS sg13_hv_nmos w=0.6u l=0.6u
+.ends pair_arm
+
+* admission of four cells, OK low while a cell's SAMPLE is high and its own
+* output steering is closed, OK = NOT(S0.O0 + S1.O1 + S2.O2 + S3.O3)
+* delay table inverter W 0.3, off the timing path, since the output steering
+* of the sampling cell has been open for slots when its SAMPLE rises
+.subckt admission VDDA VSS S0 O0 S1 O1 S2 O2 S3 O3 OK
+XN0S OK S0 N0 VSS sg13_hv_nmos w=0.3u l=0.6u
+XN0O N0 O0 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XN1S OK S1 N1 VSS sg13_hv_nmos w=0.3u l=0.6u
+XN1O N1 O1 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XN2S OK S2 N2 VSS sg13_hv_nmos w=0.3u l=0.6u
+XN2O N2 O2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XN3S OK S3 N3 VSS sg13_hv_nmos w=0.3u l=0.6u
+XN3O N3 O3 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XP0S P1 S0 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP0O P1 O0 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP1S P2 S1 P1 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP1O P2 O1 P1 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP2S P3 S2 P2 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP2O P3 O2 P2 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP3S OK S3 P3 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XP3O OK O3 P3 VDDA sg13_hv_pmos w=0.6u l=0.5u
+.ends admission
+
 * output steering of one pair, make before break
 * Each steering closes from the shifter node that falls fast and opens from the
 * one that rises through the weak latch pMOS, through a weak device. The
@@ -103,10 +151,10 @@ xtest VDDA VDDL VSS TEST t t_n lost level_shifter
 * VALID's input devices are half width, so on a VDDL ramp it flips after every
 * SAMPLE and TEST shifter and admits nothing before its cell's line is up.
 xvalid VDDA VDDL VSS VALID v v_n lost level_shifter win=1u
-xdrive0 VDDA VDDL VSS DRIVE0 d0 d0_n enable drive_shifter
-xdrive1 VDDA VDDL VSS DRIVE1 d1 d1_n enable drive_shifter
-xdrive2 VDDA VDDL VSS DRIVE2 d2 d2_n enable drive_shifter
-xdrive3 VDDA VDDL VSS DRIVE3 d3 d3_n enable drive_shifter
+xdrive0 VDDA VDDL VSS DRIVE0 d0 d0_n enable0 drive_shifter
+xdrive1 VDDA VDDL VSS DRIVE1 d1 d1_n enable1 drive_shifter
+xdrive2 VDDA VDDL VSS DRIVE2 d2 d2_n enable2 drive_shifter
+xdrive3 VDDA VDDL VSS DRIVE3 d3 d3_n enable3 drive_shifter
 
 * cells
 xa0 VDDA VSS s0 s0_n clear PG_A0 PG_A0_N PB_A0 PB_A0_N cell_steering
@@ -148,15 +196,25 @@ xopen3_n1 open3 PB_B2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 xopen3_n2 open3 PB_B3 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 xopen3_n3 open3 TEST_H VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
-* admission while everything is open and VALID is high
-xready_n1 ready_n open1 ready_stack1 VSS sg13_hv_nmos w=0.3u l=0.6u
-xready_n2 ready_stack1 open2 ready_stack2 VSS sg13_hv_nmos w=0.3u l=0.6u
-xready_n3 ready_stack2 open3 ready_stack3 VSS sg13_hv_nmos w=0.3u l=0.6u
-xready_n4 ready_stack3 v VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+* admission while everything is open, VALID is high and the sampling cell's
+* own output steering is open (after VDDL returns a pair's output may still be
+* on the cell that the sequencer asks to sample, and that cell is passed over
+* for the slot while PARK holds the master)
+xadmit_a VDDA VSS s0 PO_A0 s1 PO_A1 s2 PO_A2 s3 PO_A3 admit_a admission
+xadmit_b VDDA VSS s4 PO_B0 s5 PO_B1 s6 PO_B2 s7 PO_B3 admit_b admission
+* delay table inverter W 0.3, six in series at twice the width
+xready_n1 ready_n open1 ready_stack1 VSS sg13_hv_nmos w=0.6u l=0.6u
+xready_n2 ready_stack1 open2 ready_stack2 VSS sg13_hv_nmos w=0.6u l=0.6u
+xready_n3 ready_stack2 open3 ready_stack3 VSS sg13_hv_nmos w=0.6u l=0.6u
+xready_n4 ready_stack3 v ready_stack4 VSS sg13_hv_nmos w=0.6u l=0.6u
+xready_n5 ready_stack4 admit_a ready_stack5 VSS sg13_hv_nmos w=0.6u l=0.6u
+xready_n6 ready_stack5 admit_b VSS VSS sg13_hv_nmos w=0.6u l=0.6u
 xready_p1 ready_n open1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p2 ready_n open2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p3 ready_n open3 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p4 ready_n v VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+xready_p5 ready_n admit_a VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+xready_p6 ready_n admit_b VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 
 * BUS gap
 * clear rises about 0.6 RC after ready and falls at once. 100 kOhm of rppd
@@ -185,13 +243,11 @@ xpark_p4 park_n clear_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xpark_n PARK park_n VSS VSS sg13_hv_nmos w=1u l=0.6u
 xpark_p PARK park_n VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
-* output steering, switched inside the BUS gap once armed
-xenable_n1 enable_n PARK enable_stack VSS sg13_hv_nmos w=0.3u l=0.6u
-xenable_n2 enable_stack armed VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-xenable_p1 enable_n PARK VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xenable_p2 enable_n armed VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xenable_p enable enable_n VDDA VDDA sg13_hv_pmos w=1.2u l=0.5u
-xenable_n enable enable_n VSS VSS sg13_hv_nmos w=0.6u l=0.6u
+* output steering, switched inside the BUS gap once the pair is armed
+xarm0 VDDA VSS PB_A0 PB_B0 lost park_n enable0 pair_arm
+xarm1 VDDA VSS PB_A1 PB_B1 lost park_n enable1 pair_arm
+xarm2 VDDA VSS PB_A2 PB_B2 lost park_n enable2 pair_arm
+xarm3 VDDA VSS PB_A3 PB_B3 lost park_n enable3 pair_arm
 xpair0 VDDA VSS d0 d0_n PO_A0 PO_A0_N PO_B0 PO_B0_N output_pair
 xpair1 VDDA VSS d1 d1_n PO_A1 PO_A1_N PO_B1 PO_B1_N output_pair
 xpair2 VDDA VSS d2 d2_n PO_A2 PO_A2_N PO_B2 PO_B2_N output_pair
@@ -209,15 +265,5 @@ xok_p ok mon VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xok_n ok mon VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 xlost_p lost ok VDDA VDDA sg13_hv_pmos w=1.2u l=0.5u
 xlost_n lost ok VSS VSS sg13_hv_nmos w=0.6u l=0.6u
-
-* arm latch, cleared while VDDL is away and set by VALID
-xarm_p1 arm_stack1 lost VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xarm_p2 armed armed_n arm_stack1 VDDA sg13_hv_pmos w=0.6u l=0.5u
-xarm_n1 armed lost VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-xarm_n2 armed armed_n VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-xarmn_p1 arm_stack2 v VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xarmn_p2 armed_n armed arm_stack2 VDDA sg13_hv_pmos w=0.6u l=0.5u
-xarmn_n1 armed_n v VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-xarmn_n2 armed_n armed VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
 .ends phase_generator

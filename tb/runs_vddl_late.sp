@@ -1,12 +1,14 @@
 ISECOP whole macro with VDDL powered 100 us after VDDA and RST_N high
 
-* fixture as in tb/macro.sp, with the sequencer as kit transistors, because in
-* Icarus a sequencer without a reset holds its outputs at X and cannot show the
-* flops' power-up state. VDDA ramps over 100 us from 0 V and VDDL 100 us after
-* that, with RST_N high throughout. No time point is forced.
+* fixture as in tb/macro.sp. VDDA ramps over 100 us from 0 V and VDDL 100 us
+* after that, with RST_N high throughout. No time point is forced.
+* The sequencer is co-simulated from an image in which its flops come up in a
+* chosen state (build/sequencer/sequencer_powerup.vvp, state in the Makefile)
+* and keep it until the first CLK edge with VDDL up, since in Icarus flops
+* without a reset hold X. Its outputs follow VDDL as the flops' outputs do.
 .param vdd=3.3 vddl=1.2 vload=1.5 code=14
 .param t_back=210u
-.option method=gear reltol=1e-4 trtol=1 rshunt=1e12 klu
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 .tran 1u {t_back + 170u} 0 0.1u
 
 .include spice/isecop.spice
@@ -28,9 +30,38 @@ Xwire 0 VBP VBPC VBN VBNC PG_A0 PG_A0_N PB_A0 PB_A0_N PO_A0 PO_A0_N PG_A1 PG_A1_
 + PB_B2 PB_B2_N PO_B2 PO_B2_N PG_B3 PG_B3_N PB_B3 PB_B3_N PO_B3 PO_B3_N TEST_H TEST_HB PARK
 + wire_loads
 
-Xseq VDDL 0 CLK RST_N TEST_EN
-+ SAMPLE0 SAMPLE1 SAMPLE2 SAMPLE3 SAMPLE4 SAMPLE5 SAMPLE6 SAMPLE7 DRIVE0 DRIVE1 DRIVE2 DRIVE3
-+ TEST_MODE VALID sequencer
+* sequencer co-simulated from its synthesised netlist in Icarus
+* Its outputs reach the phase generator's VDDL inverters with 1 ns edges, slower
+* than the kit's flops give into that load at any corner.
+.param edge=1n
+aclock [CLK RST_N TEST_EN] [clock_d reset_d test_request_d] logic_in
+.model logic_in adc_bridge(in_low={vddl/2} in_high={vddl/2})
+alogic [clock_d reset_d test_request_d]
++ [sample0_d sample1_d sample2_d sample3_d sample4_d sample5_d sample6_d sample7_d
++ drive0_d drive1_d drive2_d drive3_d test_d valid_d] sequencer_logic
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_powerup.vvp"]
+alevels [sample0_d sample1_d sample2_d sample3_d sample4_d sample5_d sample6_d sample7_d
++ drive0_d drive1_d drive2_d drive3_d test_d valid_d]
++ [sample0_r sample1_r sample2_r sample3_r sample4_r sample5_r sample6_r sample7_r
++ drive0_r drive1_r drive2_r drive3_r test_r valid_r]
++ logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vddl} t_rise={edge} t_fall={edge})
+
+* The outputs follow VDDL, as the flops' outputs do.
+BSAMPLE0 SAMPLE0 0 V = v(sample0_r) * v(VDDL) / {vddl}
+BSAMPLE1 SAMPLE1 0 V = v(sample1_r) * v(VDDL) / {vddl}
+BSAMPLE2 SAMPLE2 0 V = v(sample2_r) * v(VDDL) / {vddl}
+BSAMPLE3 SAMPLE3 0 V = v(sample3_r) * v(VDDL) / {vddl}
+BSAMPLE4 SAMPLE4 0 V = v(sample4_r) * v(VDDL) / {vddl}
+BSAMPLE5 SAMPLE5 0 V = v(sample5_r) * v(VDDL) / {vddl}
+BSAMPLE6 SAMPLE6 0 V = v(sample6_r) * v(VDDL) / {vddl}
+BSAMPLE7 SAMPLE7 0 V = v(sample7_r) * v(VDDL) / {vddl}
+BDRIVE0 DRIVE0 0 V = v(drive0_r) * v(VDDL) / {vddl}
+BDRIVE1 DRIVE1 0 V = v(drive1_r) * v(VDDL) / {vddl}
+BDRIVE2 DRIVE2 0 V = v(drive2_r) * v(VDDL) / {vddl}
+BDRIVE3 DRIVE3 0 V = v(drive3_r) * v(VDDL) / {vddl}
+BTEST_MODE TEST_MODE 0 V = v(test_r) * v(VDDL) / {vddl}
+BVALID VALID 0 V = v(valid_r) * v(VDDL) / {vddl}
 
 * supplies
 VDDA VDDA 0 PWL(0 0 100u {vdd})
@@ -102,11 +133,11 @@ let flag = count gt 1.5
 let bus_pairs = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 echo "bus_pairs = $&bus_pairs"
 
-* glitch charge of each output over each VDDL ramp and 2 us either side of
+* glitch charge of each output over the VDDL ramp and 2 us either side of
 * it, against the output's mean over the 2 us that follow, as the macro bench
 * takes a handover glitch
 let worst_fc = 0
-compose edges values 200e-6 200e-6
+compose edges values 200e-6
 let k = 0
 while k < 4
   if k = 0
@@ -122,7 +153,7 @@ while k < 4
     let iout = abs(xbank:out3#branch)
   end
   let e = 0
-  while e < 2
+  while e < 1
     let from = edges[e] - 2e-6
     let to = edges[e] + 12e-6
     let settled = to + 2e-6
@@ -137,7 +168,28 @@ while k < 4
     let e = e + 1
   end
 
-  * every output against the master two rounds after VDDL is back
+  * every slot boundary from VDDL's rise to the end of the run, as the
+  * macro bench takes a handover glitch
+  let tb = 10e-6 * ceil(t_back / 10e-6)
+  let slot_worst = 0
+  while tb < t_back + 160e-6
+    let tg = tb + 2e-6
+    let tq = tb + 4e-6
+    meas tran after avg iout from=$&tg to=$&tq
+    let excess = iout - after
+    meas tran q integ excess from=$&tb to=$&tg
+    let q_fc = abs(q) * 1e15
+    if q_fc > slot_worst
+      let slot_worst = q_fc
+    end
+    let tb = tb + 10e-6
+  end
+  echo "output $&k boundary_charge_fc $&slot_worst"
+  if slot_worst > worst_fc
+    let worst_fc = slot_worst
+  end
+
+  * every output against the master two rounds after VDDL is up
   let from = t_back + 150e-6
   let to = t_back + 160e-6
   meas tran ihold avg iout from=$&from to=$&to

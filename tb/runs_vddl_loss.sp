@@ -165,6 +165,27 @@ while k < 4
     let e = e + 1
   end
 
+  * every slot boundary from VDDL's return to the end of the run, as the
+  * macro bench takes a handover glitch
+  let tb = 10e-6 * ceil(t_back / 10e-6)
+  let slot_worst = 0
+  while tb < t_back + 160e-6
+    let tg = tb + 2e-6
+    let tq = tb + 4e-6
+    meas tran after avg iout from=$&tg to=$&tq
+    let excess = iout - after
+    meas tran q integ excess from=$&tb to=$&tg
+    let q_fc = abs(q) * 1e15
+    if q_fc > slot_worst
+      let slot_worst = q_fc
+    end
+    let tb = tb + 10e-6
+  end
+  echo "output $&k boundary_charge_fc $&slot_worst"
+  if slot_worst > worst_fc
+    let worst_fc = slot_worst
+  end
+
   * every output against the master two rounds after VDDL is back
   let from = t_back + 150e-6
   let to = t_back + 160e-6
