@@ -6,6 +6,9 @@ ISECOP whole macro with VDDL powered 100 us after VDDA and RST_N high
 * chosen state (build/sequencer/sequencer_powerup.vvp, state in the Makefile)
 * and keep it until the first CLK edge with VDDL up, since in Icarus flops
 * without a reset hold X. Its outputs follow VDDL as the flops' outputs do.
+* d_cosim warns once of an output "scheduled with impossible delay" at 10 ns:
+* the forced state leaves Icarus at its time zero and reaches the bridges at the
+* first event call, while VDDL and so every output are still at 0 V.
 .param vdd=3.3 vddl=1.2 vload=1.5 code=14
 .param t_back=210u
 .option method=gear reltol=1e-4 rshunt=1e12 klu
@@ -137,7 +140,8 @@ echo "bus_pairs = $&bus_pairs"
 * it, against the output's mean over the 2 us that follow, as the macro bench
 * takes a handover glitch
 let worst_fc = 0
-compose edges values 200e-6
+* one ramp, given twice because ngspice cannot index a vector of one
+compose edges values 200e-6 200e-6
 let k = 0
 while k < 4
   if k = 0
