@@ -400,11 +400,87 @@ the cause, and the stops were found where the circuit switches:
 
 The VDDL loss run therefore co-simulates the sequencer and scales its outputs
 by VDDL, so the phase generator sees them fall and return with the supply
-while Icarus keeps its state. The run with VDDL powered after VDDA needs the
-flip-flops' own power-up state, so it keeps the kit cells and stays open
-(``vddl_late`` in ``signoff/pending``). The logic bench covers every power-up
-state of the slot flip-flops, and VALID keeps any state with two cells or a
-clashing DRIVE off BUS.
+while Icarus keeps its state. The run with VDDL powered after VDDA needs a
+power-up state of the flip-flops, which Icarus cannot give a flop without a
+reset. Its co-simulation image (``build/sequencer/sequencer_powerup.vvp``,
+made by the Makefile) forces one chosen state on the flops' outputs until just
+after the first CLK edge with VDDL up, so that edge clocks the next state in
+from it, as kit flops that came up in that state would. The state (pointer 5,
+A0 and B0 sampling, DRIVE 1010 and TEST set) is one that VALID rejects, with
+two cells of one pair and a cell asked to sample its own output. The logic
+bench covers every power-up state of the slot flip-flops, and VALID keeps any
+state with two cells or a clashing DRIVE off BUS.
+
+Output handover after VDDL returns
+----------------------------------
+
+The first VDDL loss run (vddl_loss at commit 8adc0e8) gave 55.3 fC on OUT0 and
+80.3 fC on OUT3 as VDDL returned, against about 14 fC at a normal handover.
+Icarus had counted 102 slots through the 1 ms, so on the return the
+sequencer's DRIVE named B0 for OUT0 and A3 for OUT3, cells that had neither
+sampled nor driven since VDDL fell. The single arm latch, set by VALID, let
+every DRIVE shifter follow at once, in the PARK window before the first
+admission. A cell that holds neither BUS nor an output has its drain left to
+its memory device, which pulls it down, so taking the output charged that
+node from the output. At a normal handover the incoming cell comes straight
+from BUS, where its drain sat near the BUS voltage. The two outputs that did
+not change cell took 0.57 fC.
+
+The phase generator now moves an output only to a cell that has just
+sampled:
+
+- Each pair has its own arm latch, cleared while VALID is low and set while
+  either of its cells holds BUS. VALID is low in reset, in any state that it
+  rejects and while VDDL is away (its shifter is then held low), so after any
+  of these a pair's output stays on the cell that drove it until one of its
+  own cells has sampled. In the gap that ends that sample the pair's DRIVE
+  shifter follows the sequencer, which then names the cell that has just left
+  BUS. The enable of each pair is NOR(park_b, armed_n), with park_b an
+  inverter of PARK of its own.
+- The BUS gap starts only while no cell is asked to sample with its own output
+  steering closed. Each pair's DRIVE latch picks, through two transmission
+  gates, the SAMPLE line of the cell that it holds on the output, and a NOR of
+  the four picks lets the gap's RC charge through a second pMOS. After a
+  return the sequencer can ask for a sample of the cell that still drives its
+  output (B3 in the loss run, whose DRIVE had moved OUT3 away from it). That
+  slot is passed over: clear stays low, PARK holds the master, and the output
+  moves to the partner after the partner's own sample, four slots later.
+
+In normal operation neither changes a slot: a pair's DRIVE changes only in the
+gap that ends a sample of one of its cells, and the sampling cell's output
+steering has been open since four slots before its SAMPLE rises. The block
+holds 462 transistors against 391: 56 in the four arm latches and their
+enables, 27 in the admission picks, NOR, inverter and the RC's second pMOS,
+and two in park_b, less the single arm latch and its enable gate (14).
+
+Four forms were tried before this one, each on the phase generator bench at
+tt, ss and ff or at the crossings of ``signoff/crossed.toml``:
+
+1. The arm in series in each DRIVE shifter's enable stack, one enable inverter
+   from park_n, and the admission check as two AND-OR-invert gates in ready
+   (six in series). The bench stopped with timestep too small at the first
+   admission at tt (0.5246 us, as clear_n began to fall) and after the test
+   slots at ff (10.52 us). itl4=100 did not help. Leaving out either the arm
+   devices or the admission inputs of ready let tt run to the end, and so did
+   changing a load capacitor far from either, so those runs do not single out
+   a device.
+2. The enables as NOR(park_n, armed_n), the shifters as before. tt, ss and ff
+   ran, but the enables quadrupled the load on park_n, and PARK fell 1.07 ns
+   ahead of the closing steering at tt where it had fallen 1.80 ns ahead
+   (park_lead in the bench log). The bench stopped at the first admission at
+   ff, -40 C, 3.6 V (0.5193 us, as clear_n began to fall), and the operating
+   point failed at fs, -40 C, 3.6 V. Clearing the arm latches with VALID, so
+   that the operating point finds them cleared, changed neither.
+3. The enables from park_b. The first admission at ff, -40 C, 3.6 V then
+   passed, and the operating point at fs, -40 C, 3.6 V still failed. By hand,
+   that operating point converged with the admission inputs of ready tied
+   high, and did not with the arm latches left out and the check kept.
+4. The admission check as the picks and NOR above, still in ready. The first
+   admission at ff, -40 C, 3.6 V stopped again (0.5199 us) and the operating
+   point at fs, -40 C, 3.6 V failed.
+
+With the check out of ready and in the RC's charging path, the operating point
+at fs, -40 C, 3.6 V converged by the same gmin stepping as before the change.
 
 Hold nodes at the start
 -----------------------

@@ -60,16 +60,17 @@ XDN1 PG_N PG VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XDN2 PG_N PB VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 .ends cell_steering
 
-* arm latch and enable of one output pair, ARMED = NOR(LOST, ARMED_N) and
-* ARMED_N = NOR(PB_A, PB_B, ARMED): cleared while VDDL is away and set while
-* either cell of the pair holds BUS, so after VDDL returns the pair's output
-* steering moves only in the gap that ends a sample of its own cells.
-* EN = NOR(PARK_N, ARMED_N) enables the pair's DRIVE shifter.
+* arm latch and enable of one output pair, ARMED = NOR(CLR, ARMED_N) and
+* ARMED_N = NOR(PB_A, PB_B, ARMED): cleared while VALID is low (in reset, in a
+* state that VALID rejects and while VDDL is away, when the VALID shifter is
+* held low) and set while either cell of the pair holds BUS, so after any of
+* these the pair's output steering moves only in the gap that ends a sample of
+* its own cells. EN = NOR(PARK_B, ARMED_N) enables the pair's DRIVE shifter.
 * delay table inverter W 0.3 in the latch, off the timing path
-.subckt pair_arm VDDA VSS PB_A PB_B LOST PARK_N EN
-XAP1 STACK1 LOST VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+.subckt pair_arm VDDA VSS PB_A PB_B CLR PARK_B EN
+XAP1 STACK1 CLR VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 XAP2 ARMED ARMED_N STACK1 VDDA sg13_hv_pmos w=0.6u l=0.5u
-XAN1 ARMED LOST VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XAN1 ARMED CLR VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XAN2 ARMED ARMED_N VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XBP1 STACK2 PB_A VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 XBP2 STACK3 PB_B STACK2 VDDA sg13_hv_pmos w=0.6u l=0.5u
@@ -79,33 +80,44 @@ XBN2 ARMED_N PB_B VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XBN3 ARMED_N ARMED VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 * delay table inverter W 0.6 for the enable, which drives the shifter's two
 * enable gates, pMOS at twice the width for the two in series
-XEP1 STACK4 PARK_N VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
+XEP1 STACK4 PARK_B VDDA VDDA sg13_hv_pmos w=2.4u l=0.5u
 XEP2 EN ARMED_N STACK4 VDDA sg13_hv_pmos w=2.4u l=0.5u
-XEN1 EN PARK_N VSS VSS sg13_hv_nmos w=0.6u l=0.6u
+XEN1 EN PARK_B VSS VSS sg13_hv_nmos w=0.6u l=0.6u
 XEN2 EN ARMED_N VSS VSS sg13_hv_nmos w=0.6u l=0.6u
 .ends pair_arm
 
-* admission of four cells, OK low while a cell's SAMPLE is high and its own
-* output steering is closed, OK = NOT(S0.O0 + S1.O1 + S2.O2 + S3.O3)
+* admission, OK low while a cell's SAMPLE is high and its own output steering
+* is closed. Each pair's DRIVE latch picks the SAMPLE line of the cell that it
+* holds on the output, through two transmission gates, and a NOR of the four
+* picks gives OK.
 * delay table inverter W 0.3, off the timing path, since the output steering
 * of the sampling cell has been open for slots when its SAMPLE rises
-.subckt admission VDDA VSS S0 O0 S1 O1 S2 O2 S3 O3 OK
-XN0S OK S0 N0 VSS sg13_hv_nmos w=0.3u l=0.6u
-XN0O N0 O0 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-XN1S OK S1 N1 VSS sg13_hv_nmos w=0.3u l=0.6u
-XN1O N1 O1 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-XN2S OK S2 N2 VSS sg13_hv_nmos w=0.3u l=0.6u
-XN2O N2 O2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-XN3S OK S3 N3 VSS sg13_hv_nmos w=0.3u l=0.6u
-XN3O N3 O3 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-XP0S P1 S0 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP0O P1 O0 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP1S P2 S1 P1 VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP1O P2 O1 P1 VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP2S P3 S2 P2 VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP2O P3 O2 P2 VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP3S OK S3 P3 VDDA sg13_hv_pmos w=0.6u l=0.5u
-XP3O OK O3 P3 VDDA sg13_hv_pmos w=0.6u l=0.5u
+.subckt admission VDDA VSS SA0 SB0 D0 D0_N SA1 SB1 D1 D1_N SA2 SB2 D2 D2_N SA3 SB3 D3 D3_N OK
+XTA0N SA0 D0 PICK0 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTA0P SA0 D0_N PICK0 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTB0N SB0 D0_N PICK0 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTB0P SB0 D0 PICK0 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTA1N SA1 D1 PICK1 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTA1P SA1 D1_N PICK1 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTB1N SB1 D1_N PICK1 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTB1P SB1 D1 PICK1 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTA2N SA2 D2 PICK2 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTA2P SA2 D2_N PICK2 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTB2N SB2 D2_N PICK2 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTB2P SB2 D2 PICK2 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTA3N SA3 D3 PICK3 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTA3P SA3 D3_N PICK3 VDDA sg13_hv_pmos w=0.6u l=0.5u
+XTB3N SB3 D3_N PICK3 VSS sg13_hv_nmos w=0.3u l=0.6u
+XTB3P SB3 D3 PICK3 VDDA sg13_hv_pmos w=0.6u l=0.5u
+* NOR4, pMOS at twice the width for the four in series
+XNP0 P1 PICK0 VDDA VDDA sg13_hv_pmos w=1.2u l=0.5u
+XNP1 P2 PICK1 P1 VDDA sg13_hv_pmos w=1.2u l=0.5u
+XNP2 P3 PICK2 P2 VDDA sg13_hv_pmos w=1.2u l=0.5u
+XNP3 OK PICK3 P3 VDDA sg13_hv_pmos w=1.2u l=0.5u
+XNN0 OK PICK0 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XNN1 OK PICK1 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XNN2 OK PICK2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XNN3 OK PICK3 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 .ends admission
 
 * output steering of one pair, make before break
@@ -196,30 +208,31 @@ xopen3_n1 open3 PB_B2 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 xopen3_n2 open3 PB_B3 VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 xopen3_n3 open3 TEST_H VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
-* admission while everything is open, VALID is high and the sampling cell's
-* own output steering is open (after VDDL returns a pair's output may still be
-* on the cell that the sequencer asks to sample, and that cell is passed over
-* for the slot while PARK holds the master)
-xadmit_a VDDA VSS s0 PO_A0 s1 PO_A1 s2 PO_A2 s3 PO_A3 admit_a admission
-xadmit_b VDDA VSS s4 PO_B0 s5 PO_B1 s6 PO_B2 s7 PO_B3 admit_b admission
-* delay table inverter W 0.3, six in series at twice the width
-xready_n1 ready_n open1 ready_stack1 VSS sg13_hv_nmos w=0.6u l=0.6u
-xready_n2 ready_stack1 open2 ready_stack2 VSS sg13_hv_nmos w=0.6u l=0.6u
-xready_n3 ready_stack2 open3 ready_stack3 VSS sg13_hv_nmos w=0.6u l=0.6u
-xready_n4 ready_stack3 v ready_stack4 VSS sg13_hv_nmos w=0.6u l=0.6u
-xready_n5 ready_stack4 admit_a ready_stack5 VSS sg13_hv_nmos w=0.6u l=0.6u
-xready_n6 ready_stack5 admit_b VSS VSS sg13_hv_nmos w=0.6u l=0.6u
+* admission while everything is open and VALID is high
+xready_n1 ready_n open1 ready_stack1 VSS sg13_hv_nmos w=0.3u l=0.6u
+xready_n2 ready_stack1 open2 ready_stack2 VSS sg13_hv_nmos w=0.3u l=0.6u
+xready_n3 ready_stack2 open3 ready_stack3 VSS sg13_hv_nmos w=0.3u l=0.6u
+xready_n4 ready_stack3 v VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 xready_p1 ready_n open1 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p2 ready_n open2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p3 ready_n open3 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p4 ready_n v VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xready_p5 ready_n admit_a VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xready_p6 ready_n admit_b VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+
+* The BUS gap starts only while no cell is asked to sample with its own output
+* steering closed (after VDDL returns a pair's output may still be on the cell
+* that the sequencer asks to sample). That cell is passed over for the slot:
+* clear stays low and PARK holds the master.
+xadmit VDDA VSS s0 s4 d0 d0_n s1 s5 d1 d1_n s2 s6 d2 d2_n s3 s7 d3 d3_n admit admission
+* delay table inverter W 0.3
+xblocked_p blocked admit VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+xblocked_n blocked admit VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 
 * BUS gap
 * clear rises about 0.6 RC after ready and falls at once. 100 kOhm of rppd
 * (385 squares) and 300 fF of cmim give 30 ns.
-xgap_p gap_top ready_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+* the RC charges through two pMOS in series, ready and not blocked
+xgap_b gap_src blocked VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+xgap_p gap_top ready_n gap_src VDDA sg13_hv_pmos w=0.6u l=0.5u
 xgap_r gap_top gap VSS rppd w=0.5u l=192.5u
 xgap_c gap VSS cap_cmim w=14.1u l=14.1u
 xgap_n gap ready_n VSS VSS sg13_hv_nmos w=1u l=0.6u
@@ -244,10 +257,15 @@ xpark_n PARK park_n VSS VSS sg13_hv_nmos w=1u l=0.6u
 xpark_p PARK park_n VDDA VDDA sg13_hv_pmos w=2u l=0.5u
 
 * output steering, switched inside the BUS gap once the pair is armed
-xarm0 VDDA VSS PB_A0 PB_B0 lost park_n enable0 pair_arm
-xarm1 VDDA VSS PB_A1 PB_B1 lost park_n enable1 pair_arm
-xarm2 VDDA VSS PB_A2 PB_B2 lost park_n enable2 pair_arm
-xarm3 VDDA VSS PB_A3 PB_B3 lost park_n enable3 pair_arm
+* The pairs' enables are taken from PARK through an inverter of their own, so
+* park_n keeps the load of the PARK driver alone and PARK still falls ahead of
+* the closing steering. delay table inverter W 0.6
+xpark_b_p park_b PARK VDDA VDDA sg13_hv_pmos w=1.2u l=0.5u
+xpark_b_n park_b PARK VSS VSS sg13_hv_nmos w=0.6u l=0.6u
+xarm0 VDDA VSS PB_A0 PB_B0 v_n park_b enable0 pair_arm
+xarm1 VDDA VSS PB_A1 PB_B1 v_n park_b enable1 pair_arm
+xarm2 VDDA VSS PB_A2 PB_B2 v_n park_b enable2 pair_arm
+xarm3 VDDA VSS PB_A3 PB_B3 v_n park_b enable3 pair_arm
 xpair0 VDDA VSS d0 d0_n PO_A0 PO_A0_N PO_B0 PO_B0_N output_pair
 xpair1 VDDA VSS d1 d1_n PO_A1 PO_A1_N PO_B1 PO_B1_N output_pair
 xpair2 VDDA VSS d2 d2_n PO_A2 PO_A2_N PO_B2 PO_B2_N output_pair

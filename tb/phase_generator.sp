@@ -1,10 +1,14 @@
 ISECOP phase generator through a refresh round, a test request and its end
 
 .param vdd=3.3 vddl=1.2
-* The truncation error is held tight. With reltol 1e-4 alone the run at fs,
+* The truncation error is held tight, and the Newton tolerance, node shunts and
+* solver are those of the macro bench. With reltol 1e-4 alone the run at fs,
 * -40 C and 3.6 V stopped with timestep too small inside a BUS gap, and with
 * reltol 3e-3 the clear delay at ff came out 8 ns short at some boundaries.
-.option method=gear trtol=1 reltol=3e-4
+* With trtol 1 and reltol 3e-4, and without the shunts and KLU, the phase
+* generator with a pair arm for each output stopped at its first admission at
+* ff (doc/design_notes.rst, output handover after VDDL returns).
+.option method=gear trtol=1 reltol=1e-4 rshunt=1e12 klu
 
 * supplies
 vvdda VDDA VSS {vdd}
