@@ -118,6 +118,11 @@ xload_park PARK VSS cparasitic c=25f
 .save v(PO_A0) v(PO_A1) v(PO_A2) v(PO_A3) v(PO_B0) v(PO_B1) v(PO_B2) v(PO_B3)
 .save v(TEST_H)
 
+* The DRIVE latches start on the B cells, which the sequencer names in reset.
+* Each is a static latch that the operating point can leave between its states,
+* and a pair follows DRIVE only after a sample of one of its own cells.
+.ic v(xpg.d0)=0 v(xpg.d1)=0 v(xpg.d2)=0 v(xpg.d3)=0
+
 .tran 50n 12.5u
 
 .control

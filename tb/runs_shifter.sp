@@ -81,6 +81,11 @@ VL3 L3 0 {vload}
 + v(xbank.xa0.d)=0 v(xbank.xa1.d)=0 v(xbank.xa2.d)=0 v(xbank.xa3.d)=0
 + v(xbank.xb0.d)=0 v(xbank.xb1.d)=0 v(xbank.xb2.d)=0 v(xbank.xb3.d)=0
 
+* The DRIVE latches start on the B cells, which the sequencer names in reset.
+* Each is a static latch that the operating point can leave between its states,
+* and a pair follows DRIVE only after a sample of one of its own cells.
+.ic v(xpg.d0)=0 v(xpg.d1)=0 v(xpg.d2)=0 v(xpg.d3)=0
+
 .probe i(Xmir,6)
 .probe i(Xbank,5) i(Xbank,6) i(Xbank,7) i(Xbank,8)
 
