@@ -481,6 +481,31 @@ tt, ss and ff or at the crossings of ``signoff/crossed.toml``:
 
 With the check out of ready and in the RC's charging path, the operating point
 at fs, -40 C, 3.6 V converged by the same gmin stepping as before the change.
+At sf, -40 C, 2.7 V and ss, -40 C, 3.6 V the operating point then left the
+DRIVE latches between their states (1.1 and 1.4 V), which the single arm latch
+of the old form had cleared at the first PARK window, so A2's slot was passed
+over and the gap measurement missed a closing. Every deck that starts at a
+full-supply operating point now starts the DRIVE latches on the B cells, which
+the sequencer names in reset, by ``.ic``. At ff the bench still stopped at its
+first admission (0.5235 us) with trtol 1 and reltol 3e-4, and ran with the
+macro bench's reltol 1e-4, node shunts of 1 TOhm and KLU, which it now uses.
+
+The phase generator bench on the kept form (``signoff sim`` at e3564bd, the
+crossings with ``signoff/crossed.toml``; the ten crossings are in
+``doc/crossed_corners.rst``):
+
+=========  ================  ================  ==============  ===============
+Corner     BUS gap           Output overlap    PARK lead       Analysis
+=========  ================  ================  ==============  ===============
+tt         28.3 to 28.4 ns   4.42 ns           1.68 to 1.84 ns 215 s, 6256 pts
+ss         34.0 to 34.2 ns   4.53 to 4.54 ns   2.05 to 2.22 ns 219 s, 6321 pts
+ff         24.0 to 24.1 ns   4.68 to 4.69 ns   1.55 to 1.70 ns 203 s, 6003 pts
+=========  ================  ================  ==============  ===============
+
+The gap is about 2 ns longer than before at every corner, from the RC's
+second pMOS, and park_errors and order_errors are 0. The analysis times are of
+runs side by side on 8 cores; at reltol 1e-4 the bench takes about 45% more
+iterations than at 3e-4.
 
 Hold nodes at the start
 -----------------------
