@@ -144,7 +144,7 @@ runs-rate: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) record clock_50k_ff clock_rate $(RATE_FIGURES)
 
 # VDDL lost for 1 ms mid-round
-VDDL_FIGURES := bus_pairs vddl_glitch_fc recovered_error_pct
+VDDL_FIGURES := bus_pairs passed_over_slots vddl_glitch_fc recovered_error_pct
 
 runs-vddl: sequencer build/layout/copier_bank.gds
 	$(RUNS_RECORD) stamp vddl_loss

@@ -136,6 +136,27 @@ let flag = count gt 1.5
 let bus_pairs = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 echo "bus_pairs = $&bus_pairs"
 
+* slots after VDDL is up in which no BUS or TEST steering closed, passed over
+* because the cell asked to sample still held its own output
+let bus = v(TEST_H)
+foreach line pb_a0 pb_a1 pb_a2 pb_a3 pb_b0 pb_b1 pb_b2 pb_b3
+  let bus = (bus + v($line) + abs(bus - v($line))) / 2
+end
+let passed_over = 0
+let tb = 10e-6 * ceil(t_back / 10e-6)
+while tb < t_back + 160e-6
+  let to = tb + 1e-6
+  let tc = -1
+  meas tran tc when bus=$&half rise=1 from=$&tb to=$&to
+  if tc < 0
+    let passed_over = passed_over + 1
+    let slot_us = tb * 1e6
+    echo "slot from $&slot_us us passed over"
+  end
+  let tb = tb + 10e-6
+end
+echo "passed_over_slots = $&passed_over"
+
 * glitch charge of each output over the VDDL ramp and 2 us either side of
 * it, against the output's mean over the 2 us that follow, as the macro bench
 * takes a handover glitch
