@@ -36,7 +36,7 @@ whole-macro run simulates it as its Magic extraction.
 | trim_dac | `spice/trim_dac.spice` | cascoded pMOS legs of 56 + 1, 2, 4, 8, 16 units from VBP, each binary leg steered to IDAC or ground by its TRIM pin |
 | master_mirror | `spice/master_mirror.spice` | cascoded nMOS input, fold to a cascoded pMOS output onto BUS, 20 pF cap_cmim from the fold gate to VDDA against supply ripple, transmission-gate steering of BUS to TEST |
 | copier_bank | `spice/copier_bank.spice`, `spice/memory_cell.spice` | eight second-generation memory cells, 3 pF cap_cmim hold capacitor, regulated cascode, gate switch with half-size dummy, transmission-gate steering to BUS and to the output |
-| phase_generator | `spice/phase_generator.spice` | 14 level shifters from VDDL to VDDA (level_shifter for SAMPLE, TEST and VALID, held low while VDDL is away; drive_shifter for DRIVE, a static latch that moves only inside a BUS gap), one cell_steering subcircuit a cell with the gate switch before its dummy, all-clear interlock with an RC admission delay, output_pair drivers that make before they break, PARK for the bus keeper, VDDL monitor and arm latch |
+| phase_generator | `spice/phase_generator.spice` | 14 level shifters from VDDL to VDDA (level_shifter for SAMPLE, TEST and VALID, held low while VDDL is away; drive_shifter for DRIVE, a static latch that moves only inside a BUS gap), one cell_steering subcircuit a cell with the gate switch before its dummy, all-clear interlock with an RC admission delay that waits while the sampling cell still holds its own output, output_pair drivers that make before they break, PARK for the bus keeper, VDDL monitor, and a pair_arm latch for each output pair, so that after reset or a loss of VDDL an output moves only to a cell that has just sampled |
 | sequencer | `rtl/sequencer.sv` | slot pointer, registered SAMPLE[7:0], DRIVE[3:0] and TEST, VALID decoded from them (exactly one of SAMPLE and TEST, and DRIVE selecting the sampling cell's twin), two-flop synchronisers on TEST_EN and on the release of RST_N |
 
 ## Ports
@@ -308,7 +308,7 @@ the layout.
 | `make runs-test`, `make runs-clock`, `make runs-shifter` | whole-macro runs on the extracted bank (TEST_EN toggled mid-slot with CLK running and stopped, CLK stopped for 1 ms at ff, one level shifter slowed by a patch on a copy), recorded in `doc/runs.rst` |
 | `make runs-rate`, `make runs-power` | whole-macro runs with CLK at 200 kHz (tt, ss) and 50 kHz (ff), and with VDDA ramped under loads already at 1.5 V (tt, ss, ff), recorded in `doc/runs.rst` |
 | `make runs-vddl` | a whole-macro run with VDDL lost for 1 ms mid-round and restored, the sequencer co-simulated with its outputs following VDDL, recorded in `doc/runs.rst` |
-| `make runs-vddl-late` | VDDL powered 100 us after VDDA with RST_N high and the sequencer as kit transistors; it stops before VDDL is up and stays out of `make runs` (vddl_late in `signoff/pending`) |
+| `make runs-vddl-late` | VDDL powered 100 us after VDDA with RST_N high, the sequencer co-simulated from a chosen power-up state that VALID rejects, recorded in `doc/runs.rst` |
 | `make runs` | every recorded run, each whole-macro run's figures and start commit entered in `doc/runs.json` |
 | `make layout` | draws the copier bank and runs DRC, LVS and extraction on it (`signoff run signoff/copier_bank.toml --only drc,lvs,pex -v`) |
 | `make doc/copier_bank_layout.png` | the picture of the drawn bank |
