@@ -514,6 +514,87 @@ as found, since ``signoff/crossed.toml`` holds no skew row. The BUS gap is
 least at ff_m40c_3v6 (19.8 ns) and the overlap greatest at ss_85c_2v7
 (6.9 ns).
 
+The phase generator with pair arms
+----------------------------------
+
+The phase generator with an arm latch for each output pair and the admission
+wait in the RC's charging path (``doc/design_notes.rst``, output handover after
+VDDL returns) ran at every crossing on the schematic and without mismatch, at
+commit e3564bd, with its bench at the macro bench's reltol, node shunts and
+solver. Its level shifters did not change, so the skew figures above stand.
+The PARK lead is the least time by which PARK fell ahead of the incoming
+steering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 12
+
+   * - Crossing
+     - BUS gap, ns
+     - Overlap, ns
+     - PARK lead, ns
+     - Errors
+   * - ff_85c_2v7
+     - 26.5 to 26.7
+     - 6.23
+     - 1.98
+     - 0 and 0
+   * - ss_85c_2v7
+     - 39.6 to 39.8
+     - 7.33 to 7.35
+     - 2.84
+     - 0 and 0
+   * - ss_m40c_3v6
+     - 31.8 to 32.0
+     - 3.35 to 3.36
+     - 1.59
+     - 0 and 0
+   * - ff_m40c_3v6
+     - 21.0 to 21.1
+     - 2.87
+     - 1.10
+     - 0 and 0
+   * - ss_rc_bcs
+     - 25.2 to 25.4
+     - 4.37 to 4.39
+     - 1.75
+     - 0 and 0
+   * - ff_rc_wcs
+     - 32.9 to 33.0
+     - 4.84 to 4.85
+     - 1.83
+     - 0 and 0
+   * - sf_m40c_2v7
+     - 28.5 to 28.6
+     - 4.14 to 4.15
+     - 1.69
+     - 0 and 0
+   * - sf_m40c_3v6
+     - 26.6 to 26.7
+     - 3.51 to 3.54
+     - 1.32
+     - 0 and 0
+   * - fs_m40c_2v7
+     - 27.2 to 27.3
+     - 4.14
+     - 1.69
+     - 0 and 0
+   * - fs_m40c_3v6
+     - 25.2 to 25.4
+     - 3.23 to 3.25
+     - 1.32
+     - 0 and 0
+
+What failed at the crossings on the way to this form: the first forms stopped
+with timestep too small at the first admission at ff_m40c_3v6 (0.5193 us) and
+failed their operating point at fs_m40c_3v6, and with the admission check out
+of ready the operating point left the DRIVE latches between their states at
+sf_m40c_2v7 and ss_m40c_3v6, so one slot was passed over at sf_m40c_2v7 and
+its gap went unmeasured. The design notes give each step. With the form and
+bench above nothing failed. The BUS gap is least at ff_m40c_3v6 (21.0 ns), the
+overlap greatest at ss_85c_2v7 (7.3 ns) and the PARK lead least at
+ff_m40c_3v6 (1.10 ns, where the first form of the arms had stopped).
+
 Runs
 ----
 
@@ -538,6 +619,10 @@ changes::
 and, for the second phase generator, once for each crossing ``C``::
 
    signoff sim signoff/crossed.toml phase_generator skew --corner C --samples 0
+
+and, for the phase generator with pair arms, once for each crossing ``C``::
+
+   signoff sim signoff/crossed.toml phase_generator --corner C --out build/pgd/C
 
 The loop runs were made from a copy of this configuration with the same
 corners and cells, before the bench was added to it.

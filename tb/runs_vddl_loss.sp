@@ -145,9 +145,8 @@ let passed_over = 0
 let tb = 10e-6 * ceil(t_back / 10e-6)
 while tb < t_back + 160e-6
   let to = tb + 1e-6
-  let tc = -1
-  meas tran tc when bus=$&half rise=1 from=$&tb to=$&to
-  if tc < 0
+  meas tran peak max bus from=$&tb to=$&to
+  if peak < half
     let passed_over = passed_over + 1
     let slot_us = tb * 1e6
     echo "slot from $&slot_us us passed over"
