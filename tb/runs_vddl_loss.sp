@@ -136,7 +136,9 @@ let bus_pairs = mean(flag[1,steps-1] gt flag[0,steps-2]) * (steps - 1)
 echo "bus_pairs = $&bus_pairs"
 
 * slots after VDDL is up in which no BUS or TEST steering closed, passed over
-* because the cell asked to sample still held its own output
+* because the cell asked to sample still held its own output, read from 0.2 us
+* into the slot, after the outgoing steering has opened and the incoming one
+* has closed
 let bus = v(TEST_H)
 foreach line pb_a0 pb_a1 pb_a2 pb_a3 pb_b0 pb_b1 pb_b2 pb_b3
   let bus = (bus + v($line) + abs(bus - v($line))) / 2
@@ -144,8 +146,9 @@ end
 let passed_over = 0
 let tb = 10e-6 * ceil(t_back / 10e-6)
 while tb < t_back + 160e-6
-  let to = tb + 1e-6
-  meas tran peak max bus from=$&tb to=$&to
+  let from = tb + 0.2e-6
+  let to = tb + 1.2e-6
+  meas tran peak max bus from=$&from to=$&to
   if peak < half
     let passed_over = passed_over + 1
     let slot_us = tb * 1e6
