@@ -320,8 +320,9 @@ ff         22.1 ns      4.41 ns           2.39 ns               0.17 uA
 =========  ===========  ================  ====================  ==============
 
 The figures are from ``signoff sim signoff/isecop.toml phase_generator`` at
-each corner, on the phase generator and bench of commit f54a9dd, which have
-not changed since.
+each corner, on the phase generator and bench of commit f54a9dd. Both changed
+later, with an arm latch for each output pair and an admission wait (output
+handover after VDDL returns, below), which gives its own figures.
 The quiet current is the VDDL monitor's pull-up.
 
 The VDDL monitor trips at 0.645 V at tt, 0.748 V at ss and 0.531 V at ff, from

@@ -96,9 +96,10 @@ them in the extracted bank. Their copy errors are the transient part alone
 sampled-noise estimate that the macro bench's post step adds. The figures
 below name their commits. The test-mode runs and the 1 ms run at ff were made
 at commit 1e1b226, on the first phase generator with the keeper released by
-the delayed all-clear, and were not made again on the second phase generator.
-The slowed-shifter runs and the VDDL runs were made on the second phase
-generator. The power-up, 300 mV ripple and CLK rate runs were made at the
+the delayed all-clear, and were not made again on the later phase generators.
+The slowed-shifter runs and the VDDL runs were made on the phase generator
+with pair arms (``doc/design_notes.rst``, output handover after VDDL
+returns). The power-up, 300 mV ripple and CLK rate runs were made at the
 commits that their sections name, on the first phase generator, and were not
 made again. The runs with CLK running take steps of
 at most 0.1 us as in the macro bench, and the runs with CLK stopped steps of up
@@ -256,7 +257,7 @@ in the patched copy.
      - Patched, extracted
      - Verdict
    * - SAMPLE1 fall to A1's gate switch open
-     - 2.28 ns
+     - 2.30 ns
      - 196.8 ns
      - A1 opens late
    * - BUS closings in 16 slots
@@ -264,8 +265,8 @@ in the patched copy.
      - 16
      - no closing missed
    * - BUS gap at the 15 slot boundaries
-     - 25.99 to 26.04 ns
-     - 26.00 to 26.04 ns
+     - 28.22 to 28.27 ns
+     - 28.23 to 28.27 ns
      - every gap counts from the last steering open
    * - times two BUS steerings were closed together, and gate switches closed
        on an open BUS steering
@@ -277,14 +278,17 @@ in the patched copy.
      - 0.113
      - within 1.5 %
 
-Both runs are of the second phase generator, at commit b2d1215. A1's BUS
-steering opened only after its late gate switch, and the admission RC started
-from that opening, so the boundary after A1's slot moved by the shifter's
-delay and its gap stayed at 26 ns. A2 took BUS about 197 ns late, and the worst
-copy error moved from 0.067 to 0.113 %, which this run does not trace to a
-cell or a cause. The
-first phase generator stretched the gap at that boundary to 45.4 ns instead
-(runs at 1e1b226 and 7b4b22b).
+Both runs are of the phase generator with pair arms: shifter_unpatched started
+at commit 1169c97 and shifter_patched at 3d3ec1b, which change nothing in the
+phase generator or this deck between them. A1's BUS steering opened only
+after its late gate switch, and the admission RC started from that opening,
+so the boundary after A1's slot moved by the shifter's delay and its gap stayed
+at 28 ns. A2 took BUS about 197 ns late, and the worst copy error moved from
+0.067 to 0.113 %, which this run does not trace to a cell or a cause. The
+second phase generator gave the same picture with a 26 ns gap (runs at
+b2d1215: 2.28 and 196.8 ns, copy error 0.067 and 0.113 %), and the first
+phase generator stretched the gap at that boundary to 45.4 ns instead (runs
+at 1e1b226 and 7b4b22b).
 
 The slowed shifter first pulled its output up through a starved pMOS (L 14.3
 um) into 216 fF. With that device the patched macro's operating point failed

@@ -72,7 +72,7 @@ CLOCK_RATE_RUNS = ("clock_200k_tt", "clock_200k_ss", "clock_50k_ff")
 CLOCK_RATE_FIGURES = ["clock_khz", "copy_error_round1_pct", "copy_error_round2_pct",
                       "valid_after_reset_us"]
 POWER_UP_FIGURES = ["power_up_sink_peak_ua", "power_up_sink_clear_vdda_v"]
-VDDL_FIGURES = ["bus_pairs", "vddl_glitch_fc", "recovered_error_pct"]
+VDDL_FIGURES = ["bus_pairs", "passed_over_slots", "vddl_glitch_fc", "recovered_error_pct"]
 RIPPLE_PHASES = (0, 45, 90, 135)
 RIPPLE_FIGURES = ["master_pp_pct", "output_error_pct"]
 COPY_LIMIT_PCT = 1.5
@@ -617,19 +617,25 @@ def render(data):
 
     heading("Logic supply loss", "~")
     vddl = data["vddl_loss"]
+    late = data["vddl_late"]
     par("While VDDL is below the phase generator's monitor threshold (0.53 V at ff to 0.75 V at",
         "ss), every gate",
         "switch, BUS steering and TEST steering is open, the master parks on its keeper and every",
         "output stays on the cell that was driving it, so the outputs droop at the hold rate. When",
         "VDDL returns, nothing moves until the sequencer holds exactly one of SAMPLE and TEST with",
-        "DRIVE on the sampling cell's twin, and refresh then resumes from the sequencer's state.",
+        "DRIVE on the sampling cell's twin. Each output then stays on its cell until a cell of its own",
+        "pair has sampled and moves only to that cell, and a cell asked to sample while it still",
+        "holds its output is passed over for that slot. The same holds after a reset.",
         f"In the recorded run VDDL falls to 0 V mid-slot for 1 ms and returns ({vddl['name']},",
         f"{vddl['commit']}, ``make runs-vddl``): two steerings held BUS together {vddl['bus_pairs']} times,",
-        f"the largest glitch charge an output took over either VDDL ramp was",
-        f"{vddl['vddl_glitch_fc']} fC, on the return, which is over the 50 fC of a handover, and two",
-        f"rounds after the return every output was within {vddl['recovered_error_pct']} % of the master.",
-        "VDDL powered up after VDDA with RST_N high has no recorded run yet. Both stand in",
-        "``signoff/pending``.")
+        f"{vddl['passed_over_slots']} slots were passed over, the largest glitch charge an output took",
+        "over either VDDL ramp or at any slot boundary after the return was",
+        f"{vddl['vddl_glitch_fc']} fC, and two rounds after the return every output was within",
+        f"{vddl['recovered_error_pct']} % of the master. With VDDL powered 100 us after VDDA, RST_N",
+        "high and the flops in a power-up state that VALID rejects",
+        f"({late['name']}, {late['commit']}, ``make runs-vddl-late``) the same figures are",
+        f"{late['bus_pairs']}, {late['passed_over_slots']}, {late['vddl_glitch_fc']} fC and",
+        f"{late['recovered_error_pct']} %, the last two rounds after VDDL is up.")
 
     heading("Supply ripple", "~")
     ripple = data["ripple"]
@@ -898,12 +904,13 @@ def gather(root=".", build="build", pending_path="signoff/pending", runs_path="d
         data["power_up"].append({"name": name, "commit": f"commit {commit}", "corner": corner,
                                  **{key: number(value) for key, value in figures.items()}})
 
-    title = "VDDL lost and restored"
-    section = recorded_section(runs_text, title)
-    commit, figures = recorded(root / records_path, "vddl_loss", VDDL_FIGURES)
-    check_recorded(section, title, "vddl_loss", [number(figures["vddl_glitch_fc"]) + " fC"])
-    data["vddl_loss"] = {"name": "vddl_loss", "commit": f"commit {commit}",
-                         **{key: number(value) for key, value in figures.items()}}
+    for name, title in (("vddl_loss", "VDDL lost and restored"),
+                        ("vddl_late", "VDDL powered after VDDA")):
+        section = recorded_section(runs_text, title)
+        commit, figures = recorded(root / records_path, name, VDDL_FIGURES)
+        check_recorded(section, title, name, [number(figures["vddl_glitch_fc"]) + " fC"])
+        data[name] = {"name": name, "commit": f"commit {commit}",
+                      **{key: number(value) for key, value in figures.items()}}
 
     data["ripple"] = {}
     for row in ("ripple_master", "ripple_output"):

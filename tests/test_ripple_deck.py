@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import pytest
+
 from isecop import model, ripple_phases
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,7 +25,7 @@ def levels(edges):
     changes = []
     for when, new in edges[1:]:
         if new != level:
-            changes.append((round(when * 1e6, 4), new))
+            changes.append((when * 1e6, new))
             level = new
     return edges[0][1], changes
 
@@ -34,7 +36,7 @@ def deck_levels(text):
     numbers = re.findall(r"(\S+?)u? (\d)", text[4:-1])
     points = [(float(when.rstrip("u")), int(level)) for when, level in numbers]
     first = points[0][1]
-    changes = [(round(points[index][0], 4), points[index + 1][1])
+    changes = [(points[index][0], points[index + 1][1])
                for index in range(1, len(points) - 1, 2)]
     return first, changes
 
@@ -48,7 +50,14 @@ def test_phase_lines_follow_the_model_schedule():
     expected = model.phase_edges(ripple_phases.schedule(), *deck_timing())
     assert len(sources) == len(expected) == 49
     for line, edges in expected.items():
-        assert deck_levels(sources[model.line_port(line)]) == levels(edges), line
+        first, changes = deck_levels(sources[model.line_port(line)])
+        want_first, want_changes = levels(edges)
+        assert first == want_first, line
+        assert [level for _, level in changes] == [level for _, level in want_changes], line
+        # times in us, held to 1 ps, since rounding both sides to a fixed digit could
+        # split a time that ends in 5 at that digit
+        assert [when for when, _ in changes] == pytest.approx([when for when, _ in want_changes],
+                                                              abs=1e-6), line
 
 
 def test_every_phase_line_swings_to_vdda_through_its_wire():
