@@ -347,57 +347,107 @@ CLK running throughout. The deck (``tb/runs_vddl_loss.sp``) co-simulates the
 sequencer and multiplies each of its outputs by VDDL over 1.2 V, so the phase
 generator sees them fall and return with the supply while Icarus keeps its
 state and goes on counting slots. It prints the number of times two of the BUS
-and TEST steerings were closed together over the whole run, each output's
-glitch charge over each VDDL ramp and 2 us either side of it (against the
-output's mean over the next 2 us, as the macro bench takes a handover glitch),
-and each output against the master over the slot that ends 160 us after VDDL
-is back.
-No time point is forced.
+and TEST steerings were closed together over the whole run; each output's
+glitch charge over each VDDL ramp and 2 us either side of it, and its largest
+glitch charge at the slot boundaries from the return to the end of the run
+(each against the output's mean over the next 2 us, as the macro bench takes a
+handover glitch); the slots after the return in which no steering closed; and
+each output against the master over the slot that ends 160 us after VDDL is
+back. No time point is forced.
 
-Run vddl_loss at tt (27 C, 3.3 V), commit 8adc0e8, made by ``make runs-vddl`` with
+Run vddl_loss at tt (27 C, 3.3 V), commit 88937aa, made by ``make runs-vddl`` with
 ``signoff sim tb/runs.toml -j 1 --samples 0 vddl_loss --corner tt --out build/runs/vddl_loss``,
-1084 s of analysis.
+1197 s of analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Output
+     - Glitch over the fall of VDDL
+     - Glitch over its return
+     - Largest glitch at a boundary after the return
+     - Error two rounds after the return
+   * - OUT0
+     - 0.466 fC
+     - 0.516 fC
+     - 14.0 fC
+     - 0.180 %
+   * - OUT1
+     - 4.70 fC
+     - 0.516 fC
+     - 14.0 fC
+     - 0.184 %
+   * - OUT2
+     - 0.459 fC
+     - 0.516 fC
+     - 14.1 fC
+     - 0.222 %
+   * - OUT3
+     - 0.458 fC
+     - 0.515 fC
+     - 14.0 fC
+     - 0.0188 %
+
+Two steerings never held BUS together, the largest glitch an output took was
+14.1 fC, at a normal handover after the return, and every output is within
+0.23 % of the master two rounds after the return. One slot was passed over,
+the one from 1230 us: its cell, B3, still held OUT3 as it had through the
+loss, and OUT3 moved to A3 only after A3's own sample. The first run of this
+deck, at commit 8adc0e8 on the phase generator with a single arm latch, gave
+55.3 fC on OUT0 and 80.3 fC on OUT3 on the return, when every pair's output
+moved at once to the cell that the sequencer then named (B0 and A3, idle
+through the loss); ``doc/design_notes.rst`` (output handover after VDDL
+returns) gives the cause and the change.
+
+VDDL powered after VDDA
+~~~~~~~~~~~~~~~~~~~~~~~
+
+VDDA ramps from 0 V to 3.3 V over 100 us, the trim pins following it, and VDDL
+ramps from 0 V at 200 us to 1.2 V at 210 us, with RST_N high throughout. The
+deck (``tb/runs_vddl_late.sp``) co-simulates the sequencer from the image
+``build/sequencer/sequencer_powerup.vvp``, whose flops hold a power-up state
+until the first CLK edge from 205 us: pointer 5, A0 and B0 sampling, DRIVE
+1010 and TEST set, a state that VALID rejects (the Makefile gives it). Its
+outputs follow VDDL as in the loss run. The DRIVE latches come up where the
+VDDA ramp leaves them. It prints the same figures as the loss run, for its one
+VDDL ramp and the boundaries from 210 us. No time point is forced.
+
+Run vddl_late at tt (27 C, 3.3 V), commit 88937aa, made by ``make runs-vddl-late`` with
+``signoff sim tb/runs.toml -j 1 --samples 0 vddl_late --corner tt --out build/runs/vddl_late``,
+582 s of analysis.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 28 28 28
 
    * - Output
-     - Glitch over the fall of VDDL
-     - Glitch over its return
-     - Error two rounds after the return
+     - Glitch over the rise of VDDL
+     - Largest glitch at a boundary from 210 us
+     - Error two rounds after VDDL is up
    * - OUT0
-     - 0.462 fC
-     - 55.3 fC
-     - 0.161 %
+     - 0.0939 fC
+     - 14.0 fC
+     - 0.0303 %
    * - OUT1
-     - 4.7 fC
-     - 0.566 fC
-     - 0.165 %
+     - 0.924 fC
+     - 14.9 fC
+     - 0.0248 %
    * - OUT2
-     - 0.459 fC
-     - 0.57 fC
-     - 0.201 %
+     - 0.104 fC
+     - 14.9 fC
+     - 0.0826 %
    * - OUT3
-     - 0.455 fC
-     - 80.3 fC
-     - 0.0373 %
+     - 0.123 fC
+     - 14.9 fC
+     - 0.233 %
 
-Two steerings never held BUS together, the fall of VDDL moved no output by
-more than 4.7 fC, and every output is within 0.20 % of the master two rounds
-after the return. On the return OUT0 and OUT3 took 55.3 and 80.3 fC, over the
-50 fC of the handover glitch row, where the first phase generator gave 157 to
-160 fC on three outputs. Icarus counted slots through the loss, so on the
-return the DRIVE latches, held since 205 us, moved to the sequencer's new
-state as soon as VALID armed them. This run does not show which part of those
-handovers carries the charge. The figure is listed in ``signoff/pending``
-(vddl_glitch).
-
-The case with VDDL powered 100 us after VDDA and RST_N high
-(``tb/runs_vddl_late.sp``, ``make runs-vddl-late``) needs the flip-flops' own
-power-up state, so it keeps the sequencer as kit transistors. It stops with
-timestep too small at 203.3 us, as VDDL passes 0.40 V, and has given no figure
-(vddl_late in ``signoff/pending``).
+Two steerings never held BUS together, and the largest glitch was 14.9 fC.
+One slot was passed over, the one from 240 us, in which A0 was asked to sample
+while the DRIVE latch of its pair, as the VDDA ramp had left it, still held A0
+on OUT0. Every output is within 0.24 % of the master two rounds after VDDL is
+up. The run shows one power-up state of the flops; the logic bench covers all
+65536 of the slot flops in Icarus.
 
 Supply ripple at 300 mV
 ~~~~~~~~~~~~~~~~~~~~~~~
