@@ -218,7 +218,7 @@ xready_p2 ready_n open2 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p3 ready_n open3 VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 xready_p4 ready_n v VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
 
-* The BUS gap starts only while no cell is asked to sample with its own output
+* The BUS gap runs only while no cell is asked to sample with its own output
 * steering closed (after VDDL returns a pair's output may still be on the cell
 * that the sequencer asks to sample). That cell is passed over for the slot:
 * clear stays low and PARK holds the master.
@@ -230,9 +230,12 @@ xblocked_n blocked admit VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 * BUS gap
 * clear rises about 0.6 RC after ready and falls at once. 100 kOhm of rppd
 * (385 squares) and 300 fF of cmim give 30 ns.
-* the RC charges through two pMOS in series, ready and not blocked
-xgap_b gap_src blocked VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
-xgap_p gap_top ready_n gap_src VDDA sg13_hv_pmos w=0.6u l=0.5u
+xgap_p gap_top ready_n VDDA VDDA sg13_hv_pmos w=0.6u l=0.5u
+* A passed-over slot holds the RC node low, drawing about 30 uA through the
+* rppd for that slot only. A pMOS in series with the charging one instead left
+* the macro's operating point unsolved at a mismatch sample. delay table
+* inverter W 1.0, against the 100 kOhm
+xgap_bn gap blocked VSS VSS sg13_hv_nmos w=1u l=0.6u
 xgap_r gap_top gap VSS rppd w=0.5u l=192.5u
 xgap_c gap VSS cap_cmim w=14.1u l=14.1u
 xgap_n gap ready_n VSS VSS sg13_hv_nmos w=1u l=0.6u
