@@ -438,10 +438,11 @@ sampled:
   shifter follows the sequencer, which then names the cell that has just left
   BUS. The enable of each pair is NOR(park_b, armed_n), with park_b an
   inverter of PARK of its own.
-- The BUS gap starts only while no cell is asked to sample with its own output
+- The BUS gap runs only while no cell is asked to sample with its own output
   steering closed. Each pair's DRIVE latch picks, through two transmission
-  gates, the SAMPLE line of the cell that it holds on the output, and a NOR of
-  the four picks lets the gap's RC charge through a second pMOS. After a
+  gates, the SAMPLE line of the cell that it holds on the output, and while a
+  NOR of the four picks is low an nMOS holds the gap's RC node low (about
+  30 uA through the rppd, for that slot only). After a
   return the sequencer can ask for a sample of the cell that still drives its
   output (B3 in the loss run, whose DRIVE had moved OUT3 away from it). That
   slot is passed over: clear stays low, PARK holds the master, and the output
@@ -451,8 +452,8 @@ In normal operation neither changes a slot: a pair's DRIVE changes only in the
 gap that ends a sample of one of its cells, and the sampling cell's output
 steering has been open since four slots before its SAMPLE rises. The block
 holds 462 transistors against 391: 56 in the four arm latches and their
-enables, 27 in the admission picks, NOR, inverter and the RC's second pMOS,
-and two in park_b, less the single arm latch and its enable gate (14).
+enables, 27 in the admission picks, NOR, inverter and the RC's hold-down
+nMOS, and two in park_b, less the single arm latch and its enable gate (14).
 
 Four forms were tried before this one, each on the phase generator bench at
 tt, ss and ff or at the crossings of ``signoff/crossed.toml``:
@@ -480,8 +481,9 @@ tt, ss and ff or at the crossings of ``signoff/crossed.toml``:
    admission at ff, -40 C, 3.6 V stopped again (0.5199 us) and the operating
    point at fs, -40 C, 3.6 V failed.
 
-With the check out of ready and in the RC's charging path, the operating point
-at fs, -40 C, 3.6 V converged by the same gmin stepping as before the change.
+With the check out of ready, as a second pMOS in series with the RC's charging
+one, the operating point at fs, -40 C, 3.6 V converged by the same gmin
+stepping as before the change.
 At sf, -40 C, 2.7 V and ss, -40 C, 3.6 V the operating point then left the
 DRIVE latches between their states (1.1 and 1.4 V), which the single arm latch
 of the old form had cleared at the first PARK window, so A2's slot was passed
