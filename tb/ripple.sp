@@ -36,17 +36,17 @@ VTEST TEST 0 1.0
 R1 SOURCE LINE 1k
 XW LINE 0 cparasitic c=20f
 .ends phase_wire
-* phase lines, written by python3 -m isecop.ripple_phases --bus-gap-ns 28.3 --overlap-ns 4.35
-VPG_A0 PG_A0_L 0 PWL(0 0 10.0343u 0 10.0348u 1 20.005u 1 20.0055u 0 90.0353u 0 90.0358u 1 100.005u 1 100.0055u 0)
+* phase lines, written by python3 -m isecop.ripple_phases --bus-gap-ns 26 --overlap-ns 4.35
+VPG_A0 PG_A0_L 0 PWL(0 0 10.032u 0 10.0325u 1 20.005u 1 20.0055u 0 90.033u 0 90.0335u 1 100.005u 1 100.0055u 0)
 BPG_A0 PG_A0_S 0 V=v(VDDA)*v(PG_A0_L)
 XPG_A0 PG_A0_S PG_A0 phase_wire
-VPG_A0_N PG_A0_N_L 0 PWL(0 1 10.0338u 1 10.0343u 0 20.0065u 0 20.007u 1 90.0348u 1 90.0353u 0 100.0065u 0 100.007u 1)
+VPG_A0_N PG_A0_N_L 0 PWL(0 1 10.0315u 1 10.032u 0 20.0065u 0 20.007u 1 90.0325u 1 90.033u 0 100.0065u 0 100.007u 1)
 BPG_A0_N PG_A0_N_S 0 V=v(VDDA)*v(PG_A0_N_L)
 XPG_A0_N PG_A0_N_S PG_A0_N phase_wire
-VPB_A0 PB_A0_L 0 PWL(0 0 10.0333u 0 10.0338u 1 20.006u 1 20.0065u 0 90.0343u 0 90.0348u 1 100.006u 1 100.0065u 0)
+VPB_A0 PB_A0_L 0 PWL(0 0 10.031u 0 10.0315u 1 20.006u 1 20.0065u 0 90.032u 0 90.0325u 1 100.006u 1 100.0065u 0)
 BPB_A0 PB_A0_S 0 V=v(VDDA)*v(PB_A0_L)
 XPB_A0 PB_A0_S PB_A0 phase_wire
-VPB_A0_N PB_A0_N_L 0 PWL(0 1 10.0328u 1 10.0333u 0 20.0055u 0 20.006u 1 90.0338u 1 90.0343u 0 100.0055u 0 100.006u 1)
+VPB_A0_N PB_A0_N_L 0 PWL(0 1 10.0305u 1 10.031u 0 20.0055u 0 20.006u 1 90.0315u 1 90.032u 0 100.0055u 0 100.006u 1)
 BPB_A0_N PB_A0_N_S 0 V=v(VDDA)*v(PB_A0_N_L)
 XPB_A0_N PB_A0_N_S PB_A0_N phase_wire
 VPO_A0 PO_A0_L 0 PWL(0 0 20.0075u 0 20.008u 1 60.01185u 1 60.01235u 0 100.0075u 0 100.008u 1)
@@ -55,16 +55,16 @@ XPO_A0 PO_A0_S PO_A0 phase_wire
 VPO_A0_N PO_A0_N_L 0 PWL(0 1 20.007u 1 20.0075u 0 60.01135u 0 60.01185u 1 100.007u 1 100.0075u 0)
 BPO_A0_N PO_A0_N_S 0 V=v(VDDA)*v(PO_A0_N_L)
 XPO_A0_N PO_A0_N_S PO_A0_N phase_wire
-VPG_A1 PG_A1_L 0 PWL(0 0 20.0353u 0 20.0358u 1 30.005u 1 30.0055u 0 100.0353u 0 100.0358u 1 110.005u 1 110.0055u 0)
+VPG_A1 PG_A1_L 0 PWL(0 0 20.033u 0 20.0335u 1 30.005u 1 30.0055u 0 100.033u 0 100.0335u 1 110.005u 1 110.0055u 0)
 BPG_A1 PG_A1_S 0 V=v(VDDA)*v(PG_A1_L)
 XPG_A1 PG_A1_S PG_A1 phase_wire
-VPG_A1_N PG_A1_N_L 0 PWL(0 1 20.0348u 1 20.0353u 0 30.0065u 0 30.007u 1 100.0348u 1 100.0353u 0 110.0065u 0 110.007u 1)
+VPG_A1_N PG_A1_N_L 0 PWL(0 1 20.0325u 1 20.033u 0 30.0065u 0 30.007u 1 100.0325u 1 100.033u 0 110.0065u 0 110.007u 1)
 BPG_A1_N PG_A1_N_S 0 V=v(VDDA)*v(PG_A1_N_L)
 XPG_A1_N PG_A1_N_S PG_A1_N phase_wire
-VPB_A1 PB_A1_L 0 PWL(0 0 20.0343u 0 20.0348u 1 30.006u 1 30.0065u 0 100.0343u 0 100.0348u 1 110.006u 1 110.0065u 0)
+VPB_A1 PB_A1_L 0 PWL(0 0 20.032u 0 20.0325u 1 30.006u 1 30.0065u 0 100.032u 0 100.0325u 1 110.006u 1 110.0065u 0)
 BPB_A1 PB_A1_S 0 V=v(VDDA)*v(PB_A1_L)
 XPB_A1 PB_A1_S PB_A1 phase_wire
-VPB_A1_N PB_A1_N_L 0 PWL(0 1 20.0338u 1 20.0343u 0 30.0055u 0 30.006u 1 100.0338u 1 100.0343u 0 110.0055u 0 110.006u 1)
+VPB_A1_N PB_A1_N_L 0 PWL(0 1 20.0315u 1 20.032u 0 30.0055u 0 30.006u 1 100.0315u 1 100.032u 0 110.0055u 0 110.006u 1)
 BPB_A1_N PB_A1_N_S 0 V=v(VDDA)*v(PB_A1_N_L)
 XPB_A1_N PB_A1_N_S PB_A1_N phase_wire
 VPO_A1 PO_A1_L 0 PWL(0 0 30.0075u 0 30.008u 1 70.01185u 1 70.01235u 0 110.0075u 0 110.008u 1)
@@ -73,16 +73,16 @@ XPO_A1 PO_A1_S PO_A1 phase_wire
 VPO_A1_N PO_A1_N_L 0 PWL(0 1 30.007u 1 30.0075u 0 70.01135u 0 70.01185u 1 110.007u 1 110.0075u 0)
 BPO_A1_N PO_A1_N_S 0 V=v(VDDA)*v(PO_A1_N_L)
 XPO_A1_N PO_A1_N_S PO_A1_N phase_wire
-VPG_A2 PG_A2_L 0 PWL(0 0 30.0353u 0 30.0358u 1 40.005u 1 40.0055u 0 110.0353u 0 110.0358u 1 120.005u 1 120.0055u 0)
+VPG_A2 PG_A2_L 0 PWL(0 0 30.033u 0 30.0335u 1 40.005u 1 40.0055u 0 110.033u 0 110.0335u 1 120.005u 1 120.0055u 0)
 BPG_A2 PG_A2_S 0 V=v(VDDA)*v(PG_A2_L)
 XPG_A2 PG_A2_S PG_A2 phase_wire
-VPG_A2_N PG_A2_N_L 0 PWL(0 1 30.0348u 1 30.0353u 0 40.0065u 0 40.007u 1 110.0348u 1 110.0353u 0 120.0065u 0 120.007u 1)
+VPG_A2_N PG_A2_N_L 0 PWL(0 1 30.0325u 1 30.033u 0 40.0065u 0 40.007u 1 110.0325u 1 110.033u 0 120.0065u 0 120.007u 1)
 BPG_A2_N PG_A2_N_S 0 V=v(VDDA)*v(PG_A2_N_L)
 XPG_A2_N PG_A2_N_S PG_A2_N phase_wire
-VPB_A2 PB_A2_L 0 PWL(0 0 30.0343u 0 30.0348u 1 40.006u 1 40.0065u 0 110.0343u 0 110.0348u 1 120.006u 1 120.0065u 0)
+VPB_A2 PB_A2_L 0 PWL(0 0 30.032u 0 30.0325u 1 40.006u 1 40.0065u 0 110.032u 0 110.0325u 1 120.006u 1 120.0065u 0)
 BPB_A2 PB_A2_S 0 V=v(VDDA)*v(PB_A2_L)
 XPB_A2 PB_A2_S PB_A2 phase_wire
-VPB_A2_N PB_A2_N_L 0 PWL(0 1 30.0338u 1 30.0343u 0 40.0055u 0 40.006u 1 110.0338u 1 110.0343u 0 120.0055u 0 120.006u 1)
+VPB_A2_N PB_A2_N_L 0 PWL(0 1 30.0315u 1 30.032u 0 40.0055u 0 40.006u 1 110.0315u 1 110.032u 0 120.0055u 0 120.006u 1)
 BPB_A2_N PB_A2_N_S 0 V=v(VDDA)*v(PB_A2_N_L)
 XPB_A2_N PB_A2_N_S PB_A2_N phase_wire
 VPO_A2 PO_A2_L 0 PWL(0 0 40.0075u 0 40.008u 1 80.01185u 1 80.01235u 0 120.0075u 0 120.008u 1)
@@ -91,16 +91,16 @@ XPO_A2 PO_A2_S PO_A2 phase_wire
 VPO_A2_N PO_A2_N_L 0 PWL(0 1 40.007u 1 40.0075u 0 80.01135u 0 80.01185u 1 120.007u 1 120.0075u 0)
 BPO_A2_N PO_A2_N_S 0 V=v(VDDA)*v(PO_A2_N_L)
 XPO_A2_N PO_A2_N_S PO_A2_N phase_wire
-VPG_A3 PG_A3_L 0 PWL(0 0 40.0353u 0 40.0358u 1 50.005u 1 50.0055u 0 120.0353u 0 120.0358u 1)
+VPG_A3 PG_A3_L 0 PWL(0 0 40.033u 0 40.0335u 1 50.005u 1 50.0055u 0 120.033u 0 120.0335u 1)
 BPG_A3 PG_A3_S 0 V=v(VDDA)*v(PG_A3_L)
 XPG_A3 PG_A3_S PG_A3 phase_wire
-VPG_A3_N PG_A3_N_L 0 PWL(0 1 40.0348u 1 40.0353u 0 50.0065u 0 50.007u 1 120.0348u 1 120.0353u 0)
+VPG_A3_N PG_A3_N_L 0 PWL(0 1 40.0325u 1 40.033u 0 50.0065u 0 50.007u 1 120.0325u 1 120.033u 0)
 BPG_A3_N PG_A3_N_S 0 V=v(VDDA)*v(PG_A3_N_L)
 XPG_A3_N PG_A3_N_S PG_A3_N phase_wire
-VPB_A3 PB_A3_L 0 PWL(0 0 40.0343u 0 40.0348u 1 50.006u 1 50.0065u 0 120.0343u 0 120.0348u 1)
+VPB_A3 PB_A3_L 0 PWL(0 0 40.032u 0 40.0325u 1 50.006u 1 50.0065u 0 120.032u 0 120.0325u 1)
 BPB_A3 PB_A3_S 0 V=v(VDDA)*v(PB_A3_L)
 XPB_A3 PB_A3_S PB_A3 phase_wire
-VPB_A3_N PB_A3_N_L 0 PWL(0 1 40.0338u 1 40.0343u 0 50.0055u 0 50.006u 1 120.0338u 1 120.0343u 0)
+VPB_A3_N PB_A3_N_L 0 PWL(0 1 40.0315u 1 40.032u 0 50.0055u 0 50.006u 1 120.0315u 1 120.032u 0)
 BPB_A3_N PB_A3_N_S 0 V=v(VDDA)*v(PB_A3_N_L)
 XPB_A3_N PB_A3_N_S PB_A3_N phase_wire
 VPO_A3 PO_A3_L 0 PWL(0 0 50.0075u 0 50.008u 1 90.01185u 1 90.01235u 0)
@@ -109,16 +109,16 @@ XPO_A3 PO_A3_S PO_A3 phase_wire
 VPO_A3_N PO_A3_N_L 0 PWL(0 1 50.007u 1 50.0075u 0 90.01135u 0 90.01185u 1)
 BPO_A3_N PO_A3_N_S 0 V=v(VDDA)*v(PO_A3_N_L)
 XPO_A3_N PO_A3_N_S PO_A3_N phase_wire
-VPG_B0 PG_B0_L 0 PWL(0 0 50.0353u 0 50.0358u 1 60.005u 1 60.0055u 0)
+VPG_B0 PG_B0_L 0 PWL(0 0 50.033u 0 50.0335u 1 60.005u 1 60.0055u 0)
 BPG_B0 PG_B0_S 0 V=v(VDDA)*v(PG_B0_L)
 XPG_B0 PG_B0_S PG_B0 phase_wire
-VPG_B0_N PG_B0_N_L 0 PWL(0 1 50.0348u 1 50.0353u 0 60.0065u 0 60.007u 1)
+VPG_B0_N PG_B0_N_L 0 PWL(0 1 50.0325u 1 50.033u 0 60.0065u 0 60.007u 1)
 BPG_B0_N PG_B0_N_S 0 V=v(VDDA)*v(PG_B0_N_L)
 XPG_B0_N PG_B0_N_S PG_B0_N phase_wire
-VPB_B0 PB_B0_L 0 PWL(0 0 50.0343u 0 50.0348u 1 60.006u 1 60.0065u 0)
+VPB_B0 PB_B0_L 0 PWL(0 0 50.032u 0 50.0325u 1 60.006u 1 60.0065u 0)
 BPB_B0 PB_B0_S 0 V=v(VDDA)*v(PB_B0_L)
 XPB_B0 PB_B0_S PB_B0 phase_wire
-VPB_B0_N PB_B0_N_L 0 PWL(0 1 50.0338u 1 50.0343u 0 60.0055u 0 60.006u 1)
+VPB_B0_N PB_B0_N_L 0 PWL(0 1 50.0315u 1 50.032u 0 60.0055u 0 60.006u 1)
 BPB_B0_N PB_B0_N_S 0 V=v(VDDA)*v(PB_B0_N_L)
 XPB_B0_N PB_B0_N_S PB_B0_N phase_wire
 VPO_B0 PO_B0_L 0 PWL(0 1 20.01185u 1 20.01235u 0 60.0075u 0 60.008u 1 100.01185u 1 100.01235u 0)
@@ -127,16 +127,16 @@ XPO_B0 PO_B0_S PO_B0 phase_wire
 VPO_B0_N PO_B0_N_L 0 PWL(0 0 20.01135u 0 20.01185u 1 60.007u 1 60.0075u 0 100.01135u 0 100.01185u 1)
 BPO_B0_N PO_B0_N_S 0 V=v(VDDA)*v(PO_B0_N_L)
 XPO_B0_N PO_B0_N_S PO_B0_N phase_wire
-VPG_B1 PG_B1_L 0 PWL(0 0 60.0353u 0 60.0358u 1 70.005u 1 70.0055u 0)
+VPG_B1 PG_B1_L 0 PWL(0 0 60.033u 0 60.0335u 1 70.005u 1 70.0055u 0)
 BPG_B1 PG_B1_S 0 V=v(VDDA)*v(PG_B1_L)
 XPG_B1 PG_B1_S PG_B1 phase_wire
-VPG_B1_N PG_B1_N_L 0 PWL(0 1 60.0348u 1 60.0353u 0 70.0065u 0 70.007u 1)
+VPG_B1_N PG_B1_N_L 0 PWL(0 1 60.0325u 1 60.033u 0 70.0065u 0 70.007u 1)
 BPG_B1_N PG_B1_N_S 0 V=v(VDDA)*v(PG_B1_N_L)
 XPG_B1_N PG_B1_N_S PG_B1_N phase_wire
-VPB_B1 PB_B1_L 0 PWL(0 0 60.0343u 0 60.0348u 1 70.006u 1 70.0065u 0)
+VPB_B1 PB_B1_L 0 PWL(0 0 60.032u 0 60.0325u 1 70.006u 1 70.0065u 0)
 BPB_B1 PB_B1_S 0 V=v(VDDA)*v(PB_B1_L)
 XPB_B1 PB_B1_S PB_B1 phase_wire
-VPB_B1_N PB_B1_N_L 0 PWL(0 1 60.0338u 1 60.0343u 0 70.0055u 0 70.006u 1)
+VPB_B1_N PB_B1_N_L 0 PWL(0 1 60.0315u 1 60.032u 0 70.0055u 0 70.006u 1)
 BPB_B1_N PB_B1_N_S 0 V=v(VDDA)*v(PB_B1_N_L)
 XPB_B1_N PB_B1_N_S PB_B1_N phase_wire
 VPO_B1 PO_B1_L 0 PWL(0 1 30.01185u 1 30.01235u 0 70.0075u 0 70.008u 1 110.01185u 1 110.01235u 0)
@@ -145,16 +145,16 @@ XPO_B1 PO_B1_S PO_B1 phase_wire
 VPO_B1_N PO_B1_N_L 0 PWL(0 0 30.01135u 0 30.01185u 1 70.007u 1 70.0075u 0 110.01135u 0 110.01185u 1)
 BPO_B1_N PO_B1_N_S 0 V=v(VDDA)*v(PO_B1_N_L)
 XPO_B1_N PO_B1_N_S PO_B1_N phase_wire
-VPG_B2 PG_B2_L 0 PWL(0 0 70.0353u 0 70.0358u 1 80.005u 1 80.0055u 0)
+VPG_B2 PG_B2_L 0 PWL(0 0 70.033u 0 70.0335u 1 80.005u 1 80.0055u 0)
 BPG_B2 PG_B2_S 0 V=v(VDDA)*v(PG_B2_L)
 XPG_B2 PG_B2_S PG_B2 phase_wire
-VPG_B2_N PG_B2_N_L 0 PWL(0 1 70.0348u 1 70.0353u 0 80.0065u 0 80.007u 1)
+VPG_B2_N PG_B2_N_L 0 PWL(0 1 70.0325u 1 70.033u 0 80.0065u 0 80.007u 1)
 BPG_B2_N PG_B2_N_S 0 V=v(VDDA)*v(PG_B2_N_L)
 XPG_B2_N PG_B2_N_S PG_B2_N phase_wire
-VPB_B2 PB_B2_L 0 PWL(0 0 70.0343u 0 70.0348u 1 80.006u 1 80.0065u 0)
+VPB_B2 PB_B2_L 0 PWL(0 0 70.032u 0 70.0325u 1 80.006u 1 80.0065u 0)
 BPB_B2 PB_B2_S 0 V=v(VDDA)*v(PB_B2_L)
 XPB_B2 PB_B2_S PB_B2 phase_wire
-VPB_B2_N PB_B2_N_L 0 PWL(0 1 70.0338u 1 70.0343u 0 80.0055u 0 80.006u 1)
+VPB_B2_N PB_B2_N_L 0 PWL(0 1 70.0315u 1 70.032u 0 80.0055u 0 80.006u 1)
 BPB_B2_N PB_B2_N_S 0 V=v(VDDA)*v(PB_B2_N_L)
 XPB_B2_N PB_B2_N_S PB_B2_N phase_wire
 VPO_B2 PO_B2_L 0 PWL(0 1 40.01185u 1 40.01235u 0 80.0075u 0 80.008u 1 120.01185u 1 120.01235u 0)
@@ -163,16 +163,16 @@ XPO_B2 PO_B2_S PO_B2 phase_wire
 VPO_B2_N PO_B2_N_L 0 PWL(0 0 40.01135u 0 40.01185u 1 80.007u 1 80.0075u 0 120.01135u 0 120.01185u 1)
 BPO_B2_N PO_B2_N_S 0 V=v(VDDA)*v(PO_B2_N_L)
 XPO_B2_N PO_B2_N_S PO_B2_N phase_wire
-VPG_B3 PG_B3_L 0 PWL(0 0 80.0353u 0 80.0358u 1 90.005u 1 90.0055u 0)
+VPG_B3 PG_B3_L 0 PWL(0 0 80.033u 0 80.0335u 1 90.005u 1 90.0055u 0)
 BPG_B3 PG_B3_S 0 V=v(VDDA)*v(PG_B3_L)
 XPG_B3 PG_B3_S PG_B3 phase_wire
-VPG_B3_N PG_B3_N_L 0 PWL(0 1 80.0348u 1 80.0353u 0 90.0065u 0 90.007u 1)
+VPG_B3_N PG_B3_N_L 0 PWL(0 1 80.0325u 1 80.033u 0 90.0065u 0 90.007u 1)
 BPG_B3_N PG_B3_N_S 0 V=v(VDDA)*v(PG_B3_N_L)
 XPG_B3_N PG_B3_N_S PG_B3_N phase_wire
-VPB_B3 PB_B3_L 0 PWL(0 0 80.0343u 0 80.0348u 1 90.006u 1 90.0065u 0)
+VPB_B3 PB_B3_L 0 PWL(0 0 80.032u 0 80.0325u 1 90.006u 1 90.0065u 0)
 BPB_B3 PB_B3_S 0 V=v(VDDA)*v(PB_B3_L)
 XPB_B3 PB_B3_S PB_B3 phase_wire
-VPB_B3_N PB_B3_N_L 0 PWL(0 1 80.0338u 1 80.0343u 0 90.0055u 0 90.006u 1)
+VPB_B3_N PB_B3_N_L 0 PWL(0 1 80.0315u 1 80.032u 0 90.0055u 0 90.006u 1)
 BPB_B3_N PB_B3_N_S 0 V=v(VDDA)*v(PB_B3_N_L)
 XPB_B3_N PB_B3_N_S PB_B3_N phase_wire
 VPO_B3 PO_B3_L 0 PWL(0 1 50.01185u 1 50.01235u 0 90.0075u 0 90.008u 1)
@@ -181,7 +181,7 @@ XPO_B3 PO_B3_S PO_B3 phase_wire
 VPO_B3_N PO_B3_N_L 0 PWL(0 0 50.01135u 0 50.01185u 1 90.007u 1 90.0075u 0)
 BPO_B3_N PO_B3_N_S 0 V=v(VDDA)*v(PO_B3_N_L)
 XPO_B3_N PO_B3_N_S PO_B3_N phase_wire
-VPARK PARK_L 0 PWL(0 1 10.0325u 1 10.033u 0 20.0075u 0 20.008u 1 20.0335u 1 20.034u 0 30.0075u 0 30.008u 1 30.0335u 1 30.034u 0 40.0075u 0 40.008u 1 40.0335u 1 40.034u 0 50.0075u 0 50.008u 1 50.0335u 1 50.034u 0 60.0075u 0 60.008u 1 60.0335u 1 60.034u 0 70.0075u 0 70.008u 1 70.0335u 1 70.034u 0 80.0075u 0 80.008u 1 80.0335u 1 80.034u 0 90.0075u 0 90.008u 1 90.0335u 1 90.034u 0 100.0075u 0 100.008u 1 100.0335u 1 100.034u 0 110.0075u 0 110.008u 1 110.0335u 1 110.034u 0 120.0075u 0 120.008u 1 120.0335u 1 120.034u 0)
+VPARK PARK_L 0 PWL(0 1 10.0302u 1 10.0307u 0 20.0075u 0 20.008u 1 20.0312u 1 20.0317u 0 30.0075u 0 30.008u 1 30.0312u 1 30.0317u 0 40.0075u 0 40.008u 1 40.0312u 1 40.0317u 0 50.0075u 0 50.008u 1 50.0312u 1 50.0317u 0 60.0075u 0 60.008u 1 60.0312u 1 60.0317u 0 70.0075u 0 70.008u 1 70.0312u 1 70.0317u 0 80.0075u 0 80.008u 1 80.0312u 1 80.0317u 0 90.0075u 0 90.008u 1 90.0312u 1 90.0317u 0 100.0075u 0 100.008u 1 100.0312u 1 100.0317u 0 110.0075u 0 110.008u 1 110.0312u 1 110.0317u 0 120.0075u 0 120.008u 1 120.0312u 1 120.0317u 0)
 BPARK PARK_S 0 V=v(VDDA)*v(PARK_L)
 XPARK PARK_S PARK phase_wire
 * end of the phase lines
