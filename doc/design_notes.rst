@@ -493,22 +493,33 @@ the sequencer names in reset, by ``.ic``. At ff the bench still stopped at its
 first admission (0.5235 us) with trtol 1 and reltol 3e-4, and ran with the
 macro bench's reltol 1e-4, node shunts of 1 TOhm and KLU, which it now uses.
 
-The phase generator bench on the kept form (``signoff sim`` at e3564bd, the
+That form ran the phase generator bench at every corner and crossing (at
+e3564bd), but ``make signoff`` at 3d3ec1b found the macro's operating point
+unsolved at mismatch sample 1 at tt and ff, both loads: gmin stepping, source
+stepping and the transient operating point failed, with a singular matrix at
+the rppd's internal node. The same decks by hand converged with the old phase
+generator, with the series pMOS's gate tied low, and with an nMOS that holds
+the RC node low while a slot is passed over in place of the series pMOS, which
+the phase generator now uses. A second pMOS in series on the VDDA side failed
+as the first did.
+
+The phase generator bench on the kept form (``signoff sim`` at c07cbd1, the
 crossings with ``signoff/crossed.toml``; the ten crossings are in
 ``doc/crossed_corners.rst``):
 
 =========  ================  ================  ==============  ===============
 Corner     BUS gap           Output overlap    PARK lead       Analysis
 =========  ================  ================  ==============  ===============
-tt         28.3 to 28.4 ns   4.42 ns           1.68 to 1.84 ns 215 s, 6256 pts
-ss         34.0 to 34.2 ns   4.53 to 4.54 ns   2.05 to 2.22 ns 219 s, 6321 pts
-ff         24.0 to 24.1 ns   4.68 to 4.69 ns   1.55 to 1.70 ns 203 s, 6003 pts
+tt         26.1 to 26.3 ns   4.42 ns           1.67 to 1.83 ns 166 s, 6251 pts
+ss         31.2 to 31.3 ns   4.53 to 4.54 ns   2.03 to 2.21 ns 163 s, 6335 pts
+ff         22.2 to 22.3 ns   4.68 to 4.69 ns   1.54 to 1.69 ns 146 s, 5998 pts
 =========  ================  ================  ==============  ===============
 
-The gap is about 2 ns longer than before at every corner, from the RC's
-second pMOS, and park_errors and order_errors are 0. The analysis times are of
-runs side by side on 8 cores; at reltol 1e-4 the bench takes about 45% more
-iterations than at 3e-4.
+park_errors and order_errors are 0. The gap is that of the second phase
+generator within 0.2 ns, and the overlap about 0.25 ns longer. PARK falls 1.5
+to 2.2 ns ahead of the closing steering, as before the arms. The analysis times
+are of runs side by side on 8 cores; at reltol 1e-4 the bench takes about 45%
+more iterations than at 3e-4.
 
 Hold nodes at the start
 -----------------------
