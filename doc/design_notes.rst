@@ -500,8 +500,8 @@ stepping and the transient operating point failed, with a singular matrix at
 the rppd's internal node. The same decks by hand converged with the old phase
 generator, with the series pMOS's gate tied low, and with an nMOS that holds
 the RC node low while a slot is passed over in place of the series pMOS, which
-the phase generator now uses. A second pMOS in series on the VDDA side failed
-as the first did.
+the phase generator now uses. With the two pMOS in the other order it failed
+as well.
 
 The phase generator bench on the kept form (``signoff sim`` at c07cbd1, the
 crossings with ``signoff/crossed.toml``; the ten crossings are in
