@@ -518,12 +518,14 @@ The phase generator with pair arms
 ----------------------------------
 
 The phase generator with an arm latch for each output pair and the admission
-wait in the RC's charging path (``doc/design_notes.rst``, output handover after
-VDDL returns) ran at every crossing on the schematic and without mismatch, at
-commit e3564bd, with its bench at the macro bench's reltol, node shunts and
-solver. Its level shifters did not change, so the skew figures above stand.
-The PARK lead is the least time by which PARK fell ahead of the incoming
-steering.
+wait that holds the RC node low (``doc/design_notes.rst``, output handover
+after VDDL returns) ran at every crossing on the schematic and without
+mismatch, at commits c07cbd1 (ff_m40c_3v6, fs_m40c_3v6, sf_m40c_2v7,
+ss_m40c_3v6) and 1c5c312 (the others), which do not differ in the phase
+generator or its bench. The bench runs at the macro bench's reltol, node
+shunts and solver. The level shifters did not change, so the skew figures
+above stand. The PARK lead is the least time by which PARK fell ahead of the
+incoming steering.
 
 .. list-table::
    :header-rows: 1
@@ -535,54 +537,54 @@ steering.
      - PARK lead, ns
      - Errors
    * - ff_85c_2v7
-     - 26.5 to 26.7
+     - 24.1 to 24.3
      - 6.23
-     - 1.98
+     - 1.96
      - 0 and 0
    * - ss_85c_2v7
-     - 39.6 to 39.8
+     - 35.4 to 35.7
      - 7.33 to 7.35
-     - 2.84
+     - 2.82
      - 0 and 0
    * - ss_m40c_3v6
-     - 31.8 to 32.0
+     - 29.5 to 29.6
      - 3.35 to 3.36
-     - 1.59
+     - 1.58
      - 0 and 0
    * - ff_m40c_3v6
-     - 21.0 to 21.1
+     - 19.8 to 19.9
      - 2.87
-     - 1.10
+     - 1.09
      - 0 and 0
    * - ss_rc_bcs
-     - 25.2 to 25.4
+     - 22.7 to 22.9
      - 4.37 to 4.39
-     - 1.75
+     - 1.74
      - 0 and 0
    * - ff_rc_wcs
-     - 32.9 to 33.0
+     - 30.8 to 31.0
      - 4.84 to 4.85
-     - 1.83
+     - 1.81
      - 0 and 0
    * - sf_m40c_2v7
-     - 28.5 to 28.6
+     - 26.5 to 26.7
      - 4.14 to 4.15
-     - 1.69
+     - 1.68
      - 0 and 0
    * - sf_m40c_3v6
-     - 26.6 to 26.7
+     - 25.1 to 25.2
      - 3.51 to 3.54
-     - 1.32
+     - 1.31
      - 0 and 0
    * - fs_m40c_2v7
-     - 27.2 to 27.3
+     - 24.9 to 25.1
      - 4.14
-     - 1.69
+     - 1.68
      - 0 and 0
    * - fs_m40c_3v6
-     - 25.2 to 25.4
+     - 23.5 to 23.6
      - 3.23 to 3.25
-     - 1.32
+     - 1.31
      - 0 and 0
 
 What failed at the crossings on the way to this form: the first forms stopped
@@ -591,9 +593,10 @@ failed their operating point at fs_m40c_3v6, and with the admission check out
 of ready the operating point left the DRIVE latches between their states at
 sf_m40c_2v7 and ss_m40c_3v6, so one slot was passed over at sf_m40c_2v7 and
 its gap went unmeasured. The design notes give each step. With the form and
-bench above nothing failed. The BUS gap is least at ff_m40c_3v6 (21.0 ns), the
-overlap greatest at ss_85c_2v7 (7.3 ns) and the PARK lead least at
-ff_m40c_3v6 (1.10 ns, where the first form of the arms had stopped).
+bench above nothing failed. The BUS gap is least at ff_m40c_3v6 (19.8 ns, as
+on the second phase generator), the overlap greatest at ss_85c_2v7 (7.3 ns)
+and the PARK lead least at ff_m40c_3v6 (1.09 ns, where the first form of the
+arms had stopped).
 
 Runs
 ----
@@ -622,7 +625,7 @@ and, for the second phase generator, once for each crossing ``C``::
 
 and, for the phase generator with pair arms, once for each crossing ``C``::
 
-   signoff sim signoff/crossed.toml phase_generator --corner C --out build/pgd/C
+   signoff sim signoff/crossed.toml phase_generator --corner C --out build/pge/C
 
 The loop runs were made from a copy of this configuration with the same
 corners and cells, before the bench was added to it.
