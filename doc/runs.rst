@@ -265,8 +265,8 @@ in the patched copy.
      - 16
      - no closing missed
    * - BUS gap at the 15 slot boundaries
-     - 28.22 to 28.27 ns
-     - 28.23 to 28.27 ns
+     - 26.09 to 26.14 ns
+     - 26.09 to 26.14 ns
      - every gap counts from the last steering open
    * - times two BUS steerings were closed together, and gate switches closed
        on an open BUS steering
@@ -278,14 +278,12 @@ in the patched copy.
      - 0.113
      - within 1.5 %
 
-Both runs are of the phase generator with pair arms: shifter_unpatched started
-at commit 1169c97 and shifter_patched at 3d3ec1b, which change nothing in the
-phase generator or this deck between them. A1's BUS steering opened only
-after its late gate switch, and the admission RC started from that opening,
-so the boundary after A1's slot moved by the shifter's delay and its gap stayed
-at 28 ns. A2 took BUS about 197 ns late, and the worst copy error moved from
+Both runs are of the phase generator with pair arms and the RC hold-down, at
+commit 598e57a. A1's BUS steering opened only after its late gate switch, and
+the admission RC started from that opening, so the boundary after A1's slot
+moved by the shifter's delay and its gap stayed at 26 ns. A2 took BUS about 197 ns late, and the worst copy error moved from
 0.067 to 0.113 %, which this run does not trace to a cell or a cause. The
-second phase generator gave the same picture with a 26 ns gap (runs at
+second phase generator gave the same figures within 0.02 ns (runs at
 b2d1215: 2.28 and 196.8 ns, copy error 0.067 and 0.113 %), and the first
 phase generator stretched the gap at that boundary to 45.4 ns instead (runs
 at 1e1b226 and 7b4b22b).
@@ -355,9 +353,9 @@ handover glitch); the slots after the return in which no steering closed; and
 each output against the master over the slot that ends 160 us after VDDL is
 back. No time point is forced.
 
-Run vddl_loss at tt (27 C, 3.3 V), commit 88937aa, made by ``make runs-vddl`` with
+Run vddl_loss at tt (27 C, 3.3 V), commit 1c5c312, made by ``make runs-vddl`` with
 ``signoff sim tb/runs.toml -j 1 --samples 0 vddl_loss --corner tt --out build/runs/vddl_loss``,
-1197 s of analysis.
+1277 s of analysis.
 
 .. list-table::
    :header-rows: 1
@@ -369,36 +367,38 @@ Run vddl_loss at tt (27 C, 3.3 V), commit 88937aa, made by ``make runs-vddl`` wi
      - Largest glitch at a boundary after the return
      - Error two rounds after the return
    * - OUT0
-     - 0.466 fC
-     - 0.516 fC
-     - 14.0 fC
-     - 0.180 %
-   * - OUT1
-     - 4.70 fC
-     - 0.516 fC
-     - 14.0 fC
-     - 0.184 %
-   * - OUT2
-     - 0.459 fC
-     - 0.516 fC
-     - 14.1 fC
-     - 0.222 %
-   * - OUT3
-     - 0.458 fC
+     - 0.464 fC
      - 0.515 fC
      - 14.0 fC
-     - 0.0188 %
+     - 0.161 %
+   * - OUT1
+     - 4.70 fC
+     - 0.515 fC
+     - 14.0 fC
+     - 0.165 %
+   * - OUT2
+     - 0.456 fC
+     - 0.516 fC
+     - 14.1 fC
+     - 0.203 %
+   * - OUT3
+     - 0.454 fC
+     - 0.515 fC
+     - 14.0 fC
+     - 0.0378 %
 
 Two steerings never held BUS together, the largest glitch an output took was
 14.1 fC, at a normal handover after the return, and every output is within
-0.23 % of the master two rounds after the return. One slot was passed over,
+0.21 % of the master two rounds after the return. One slot was passed over,
 the one from 1230 us: its cell, B3, still held OUT3 as it had through the
 loss, and OUT3 moved to A3 only after A3's own sample. The first run of this
 deck, at commit 8adc0e8 on the phase generator with a single arm latch, gave
 55.3 fC on OUT0 and 80.3 fC on OUT3 on the return, when every pair's output
 moved at once to the cell that the sequencer then named (B0 and A3, idle
 through the loss); ``doc/design_notes.rst`` (output handover after VDDL
-returns) gives the cause and the change.
+returns) gives the cause and the change. A run at 88937aa, on the form with a
+second pMOS in the RC's charging path, gave the same passed-over slot and
+glitches within 0.01 fC.
 
 VDDL powered after VDDA
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -413,9 +413,9 @@ outputs follow VDDL as in the loss run. The DRIVE latches come up where the
 VDDA ramp leaves them. It prints the same figures as the loss run, for its one
 VDDL ramp and the boundaries from 210 us. No time point is forced.
 
-Run vddl_late at tt (27 C, 3.3 V), commit 88937aa, made by ``make runs-vddl-late`` with
+Run vddl_late at tt (27 C, 3.3 V), commit 1c5c312, made by ``make runs-vddl-late`` with
 ``signoff sim tb/runs.toml -j 1 --samples 0 vddl_late --corner tt --out build/runs/vddl_late``,
-582 s of analysis.
+588 s of analysis.
 
 .. list-table::
    :header-rows: 1
@@ -426,28 +426,31 @@ Run vddl_late at tt (27 C, 3.3 V), commit 88937aa, made by ``make runs-vddl-late
      - Largest glitch at a boundary from 210 us
      - Error two rounds after VDDL is up
    * - OUT0
-     - 0.0939 fC
+     - 0.0928 fC
      - 14.0 fC
-     - 0.0303 %
+     - 0.0109 %
    * - OUT1
-     - 0.924 fC
+     - 0.926 fC
      - 14.9 fC
-     - 0.0248 %
+     - 0.0442 %
    * - OUT2
-     - 0.104 fC
+     - 0.103 fC
      - 14.9 fC
-     - 0.0826 %
+     - 0.0632 %
    * - OUT3
-     - 0.123 fC
-     - 14.9 fC
-     - 0.233 %
+     - 0.122 fC
+     - 14.8 fC
+     - 0.214 %
 
 Two steerings never held BUS together, and the largest glitch was 14.9 fC.
 One slot was passed over, the one from 240 us, in which A0 was asked to sample
-while the DRIVE latch of its pair, as the VDDA ramp had left it, still held A0
-on OUT0. Every output is within 0.24 % of the master two rounds after VDDL is
-up. The run shows one power-up state of the flops; the logic bench covers all
-65536 of the slot flops in Icarus.
+(the fourth slot after B1's, the first that VALID admitted) while the DRIVE
+latch of its pair, as the VDDA ramp had left it, still held A0 on OUT0. Every
+output is within 0.22 % of the master two rounds after VDDL is up. The run
+shows one power-up state of the flops; the logic bench covers all 65536 of the
+slot flops in Icarus. An earlier run of this deck at 88937aa, on the form of
+the phase generator with a second pMOS in the RC's charging path, gave the
+same glitch and passed-over slot.
 
 Supply ripple at 300 mV
 ~~~~~~~~~~~~~~~~~~~~~~~
