@@ -72,10 +72,10 @@ that resistor.
 |---|---|---|---|---|
 | function_typical, copy_error_pct | at most 1.5 % | 0.213 (0.067 transient + 0.146 noise estimate) | | |
 | function_corners, copy_error_pct | at most 1.5 % | 0.213 | 0.171 | 0.223 |
-| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.224 to 0.253 | 0.209 to 0.254 | 0.202 to 0.265 |
+| copy_accuracy, 4 seeds, vload 1.0 and 2.0 V, 24 runs | at most 1.5 % | 0.226 to 0.253 | 0.208 to 0.251 | 0.202 to 0.264 |
 | drawn_copy_accuracy (`signoff/copier_bank.toml`, `tb/bank.sp`), vload 1.0 and 2.0 V | at most 1.5 % | 0.248 to 0.314 | 0.234 to 0.319 | 0.264 to 0.311 |
-| supply_current | at most 15 uA | 7.30 | | |
-| handover_glitch (stretch) | at most 50 fC | 14.3 | 14.0 | 16.1 |
+| supply_current | at most 15 uA | 7.33 | | |
+| handover_glitch (stretch) | at most 50 fC | 14.5 | 14.1 | 16.3 |
 | trimmed_master, 10 seeds | at most 3 % | 0.02 to 0.74 | 0.02 to 0.55 | 0.04 to 0.85 |
 | untrimmed_spread (reported), 10 seeds | | 0.8 to 6.7 | 4.6 to 13.9 | 9.6 to 20.9 |
 | trim_lsb, 10 seeds | at most 2 % | 1.41 to 1.56 | 1.26 to 1.39 | 1.60 to 1.77 |
@@ -86,8 +86,8 @@ that resistor.
 | hold_loop_margin | at least 45 deg | 90.1 (4.90 MHz) | 90.1 (4.69 MHz) | 90.1 (5.48 MHz) |
 | sample_loop_margin | at least 45 deg | 89.8 (0.238 MHz) | 89.8 (0.200 MHz) | 89.8 (0.279 MHz) |
 | sequencer_schedule (own) | none failed | 0 | 0 | 0 |
-| bus_gap (own) | 10 to 100 ns | 26.1 to 26.2 | 31.1 to 31.2 | 22.1 to 22.2 |
-| output_overlap (own) | 0 to 30 ns | 4.17 | 4.27 to 4.28 | 4.41 to 4.42 |
+| bus_gap (own) | 10 to 100 ns | 26.1 to 26.3 | 31.2 to 31.3 | 22.2 to 22.3 |
+| output_overlap (own) | 0 to 30 ns | 4.42 | 4.53 to 4.54 | 4.68 to 4.69 |
 | bus_park (own) | none failed | 0 | 0 | 0 |
 | phase_order (own), the dummy on with its gate switch closed among the faults | none failed | 0 | 0 | 0 |
 | shifter_skew (own), 4 seeds | at most 3.3 ns | 1.89 to 2.01 | 2.21 to 2.65 | 1.94 to 1.97 |
@@ -96,7 +96,7 @@ that resistor.
 | headroom (own), 4 seeds, vload 1.0 and 2.0 V | at least 100 mV | 124.6 to 130.7 | 107.5 to 115.6 | 109.3 to 115.8 |
 | ripple_master (own), 100 mV on VDDA at 1 MHz and 100 kHz, four phases | at most 1 % | 0.34 to 0.53 | 0.41 to 0.70 | 0.30 to 0.42 |
 | ripple_output (own), the same runs | at most 1.5 % | 0.16 to 0.34 | 0.11 to 0.33 | 0.15 to 0.30 |
-| model_agreement, model against the macro bench at its own BUS gap and overlap | at most 0.3 pp | 0.0085 | 0.0028 | 0.031 |
+| model_agreement, model against the macro bench at its own BUS gap and overlap | at most 0.3 pp | 0.0074 | 0.0036 | 0.030 |
 | model_trim_yield, 200 draws at 27 C and 3.3 V | at least 95 % | 100 | 100 | 100 |
 | logic_bench | none failed | 0 | | |
 | logic_reset | none unknown | 0 | | |
@@ -128,7 +128,7 @@ capacitance at the cascode drain and BUS adds a little to C_H.
 
 Every figure in the table comes from `make signoff`, which ran `signoff run`
 whole on `signoff/copier_bank.toml`, `signoff/crossed.toml` and
-`signoff/isecop.toml` at commit 7a45930, and each configuration ended in
+`signoff/isecop.toml` at commit 1059de9, and each configuration ended in
 SIGNOFF PASS. Where a row has samples or loads, the range covers all its runs.
 The macro rows of `signoff/isecop.toml` simulate the bank extracted and the
 other blocks schematic, and signoff labels them schematic because not every
@@ -227,12 +227,13 @@ the violations left after detailed routing and each corner's worst setup or
 hold slack from the flow's reports, in about 2 minutes. Hold sets both slacks,
 because the 10 us clock leaves about 8 us of setup slack.
 
-One tt macro run logged 443 s of analysis on one ngspice thread in the
-`make signoff` above (KLU, gear, reltol 1e-4, steps of at most 0.1 us, eight
-runs side by side), 453 s at ss and 412 s at ff, and the 27 macro runs of the
-models configuration 228 minutes, against 150 s aimed at. The model bench adds
-one macro run at each corner. The second phase generator holds 391 of the
-run's 535 transistors, and most time points fall in the 40 ns after each CLK
+One tt macro run logged 508 s of analysis on one ngspice thread in the
+`make signoff` at 1059de9 (KLU, gear, reltol 1e-4, steps of at most 0.1 us,
+eight runs side by side with four other runs), 502 s at ss and 456 s at ff,
+against 150 s aimed at; the same tt run took 356 s beside fewer runs. The model
+bench adds one macro run at each corner. The phase generator holds 462 of the
+run's 606 transistors (391 before the pair arms and the admission wait that a
+loss of VDDL needs), and most time points fall in the 40 ns after each CLK
 edge, where its gates switch in turn. The shortfall stands in
 `signoff/pending` (macro_cpu), and `doc/design_notes.rst` gives the profile
 and the attempts.
