@@ -450,7 +450,11 @@ sampled:
 
 In normal operation neither changes a slot: a pair's DRIVE changes only in the
 gap that ends a sample of one of its cells, and the sampling cell's output
-steering has been open since four slots before its SAMPLE rises. The block
+steering has been open since four slots before its SAMPLE rises. The
+real-number model (``model/isecop.sv``) still follows DRIVE at once. It matches
+the phase generator from the reset at power-up that the macro and model benches
+run, but not after a reset in mid-operation or a loss of VDDL, which no row of
+the model covers. The block
 holds 462 transistors against 391: 56 in the four arm latches and their
 enables, 27 in the admission picks, NOR, inverter and the RC's hold-down
 nMOS, and two in park_b, less the single arm latch and its enable gate (14).
