@@ -393,3 +393,9 @@ and keeper order, two-hot and empty states, and TEST entry and exit held.
      - Weak cross-coupled nMOS make the DRIVE shifter a static latch.
      - the recorded VDDL loss run at tt; a 100 ms hold of the DRIVE latch at
        ff, 85 C in the skew bench
+   * - 33
+     - VDDA rising with or before VDDL left DRIVE latches on A cells, passed
+       over: outputs valid four CLK periods after the stated seventh edge.
+     - misleads a user
+     - The datasheet states both power-up orders.
+     - recorded run vddl_late (A0 passed over)

@@ -497,15 +497,16 @@ CLK rate
 ~~~~~~~~
 
 The macro bench's fixture runs with the CLK period as a parameter
-(``tb/runs_clock_rate.sp``) from reset through two rounds, 19.5 periods in all.
-RST_N is released half a period in, so the first slot starts three periods
-from zero. Each output is measured over three hold intervals of four slots:
-A_k after its first sample, B_k after its first sample, and A_k after its
-second. The first two start from a discharged C_H and make the first round,
-the third is the second round. Each is held against the master 20 ns before
-the interval starts. The run prints the worst output of each round and the
-time after RST_N rises from which every output stays within 1.5 % in every
-later interval.
+(``tb/runs_clock_rate.sp``) from reset through two rounds, 19.5 periods in
+all. RST_N is released half a period in, so the first slot starts three
+periods from zero. The deck starts the DRIVE latches on the B cells by an
+initial condition, so the valid times below hold for that power-up state. Each
+output is measured over three hold intervals of four slots: A_k after its
+first sample, B_k after its first sample, and A_k after its second. The first
+two start from a discharged C_H and make the first round, the third is the
+second round. Each is held against the master 20 ns before the interval
+starts. The run prints the worst output of each round and the time after RST_N
+rises from which every output stays within 1.5 % in every later interval.
 
 Runs clock_200k_tt (27 C, 3.3 V, commit 2d8bac1), clock_200k_ss (-40 C,
 2.7 V, res and cap wcs, commit eb6ba22) and clock_50k_ff (85 C, 3.6 V, res and

@@ -27,6 +27,9 @@ LATENCY_TOP = "sequencer_latency_tb"
 LATENCY_FIGURES = ("first_sample_edge", "outputs_valid_edge", "all_sampled_edge",
                    "test_start_edge", "test_end_edge", "resume_edge")
 CLOCK_PERIOD_US = 10.0
+# A DRIVE latch that powers up on its A cell has that cell passed over in the
+# first round, so its output waits for the B cell's sample, one slot a pair later.
+A_CELL_DELAY_EDGES = 4
 
 # the process specification rates the hv devices at 3.3 V
 RATED_VOLTAGE_V = 3.3
@@ -35,7 +38,7 @@ ROW_LABELS = {
     "function_corners": "Copy error, loads at 1.5 V",
     "copy_accuracy": "Copy error, loads at 1.0 and 2.0 V, 4 seeds",
     "drawn_copy_accuracy": "Copy error, loads at 1.0 and 2.0 V",
-    "supply_current": "VDDA current less the outputs",
+    "supply_current": "VDDA current less the outputs, in refresh",
     "handover_glitch": "Handover glitch charge",
     "trimmed_master": "Master after trim, error, 10 seeds",
     "untrimmed_spread": "Master before trim, error, 10 seeds",
@@ -574,29 +577,44 @@ def render(data):
               ("first SAMPLE after TEST_EN falls", "resume_edge")]
     rows = [[event, str(timing[key]), f"at most {timing[key] * period:g} us"] for event, key in events]
     add(*list_table(["Event", "Rising CLK edges", "Time at 100 kHz"], rows, [50, 20, 30]))
+    par("The latency testbench has no DRIVE latches, so the row \"every output driven by a cell",
+        "with a completed sample\" counts the sequencer's edges with each DRIVE latch starting on",
+        f"its B cell. It comes {A_CELL_DELAY_EDGES} edges later for a latch that powers up on its A",
+        "cell.")
 
     startup = data["startup"]
     heading("Start-up and reset", "~")
     par(f"The master settles within 2 % of its final value by {startup['worst']} us from the start",
         f"of a 100 us VDDA ramp from 0 V, at the worst corner and supply ({startup['where']},",
         f"startup row, {startup['source']}, signoff run, {commits['isecop']}).")
+    late = data["vddl_late"]
     par("RST_N should rise after the master has settled, because a cell that samples a master",
-        "that is still moving holds that error until its next sample. The outputs are valid from",
+        "that is still moving holds that error until its next sample. When VDDL is up before VDDA",
+        "starts to rise, every DRIVE latch starts on its B cell, and the outputs are valid from",
         f"the {ordinal(timing['outputs_valid_edge'])} rising CLK edge after RST_N rises, at most",
         f"{timing['outputs_valid_edge'] * period:g} us later, when every output is driven by a",
-        "cell that has completed a sample. With RST_N released at the settle time, the outputs",
-        f"are valid at most {number(startup['worst_value'] + timing['outputs_valid_edge'] * period)}",
-        "us after the start of the ramp.")
+        "cell that has completed a sample. When VDDA rises with or before VDDL, a DRIVE latch can",
+        f"power up on its A cell, as pair 0 did on A0 in the recorded run {late['name']}. That",
+        "cell is passed over in the first round, so the outputs are valid",
+        f"{number_word(A_CELL_DELAY_EDGES)} CLK periods later, and the",
+        f"{ordinal(timing['outputs_valid_edge'])}-edge figure fails. With RST_N released at the",
+        "settle time, the outputs are valid at most",
+        f"{number(startup['worst_value'] + timing['outputs_valid_edge'] * period)} us after the start",
+        f"of the ramp with VDDL up first, and {A_CELL_DELAY_EDGES * period:g} us later otherwise.")
 
     heading("CLK rate", "~")
     rates = data["clock_rate"]
+    fastest = max(float(run["clock_khz"]) for run in rates)
     par("The copies hold 1.5 % with CLK from 50 to 200 kHz, the range that the recorded runs",
         "below cover (extracted bank, ``make runs-rate``). At 200 kHz the first sample after reset",
         "starts from a discharged C_H and does not settle within its 5 us slot, so the first round",
         "of copies is low and the outputs are valid from the second round on. At 50 kHz every",
         "cell holds for 80 us, and its droop stays far inside the limit. The table gives the worst",
         "output of each round and the time after RST_N rises from which every output stays within",
-        "1.5 %.")
+        "1.5 %. The second round and the \"Valid after\" column hold with the DRIVE latches",
+        "starting on their B cells, as the deck starts them. When a latch powers up on its A cell",
+        f"they come {number_word(A_CELL_DELAY_EDGES)} CLK periods later",
+        f"({A_CELL_DELAY_EDGES * 1000 / fastest:g} us at {fastest:g} kHz).")
     rows = [[f"{run['clock_khz']} kHz", run["corner"], run["copy_error_round1_pct"],
              run["copy_error_round2_pct"], run["valid_after_reset_us"],
              f"{run['name']}, {run['commit']}"] for run in rates]
@@ -610,6 +628,7 @@ def render(data):
         "sinks current from the load. VDDA should therefore come up before the loads, or the loads",
         "must carry the current below. In the recorded runs (``make runs-power``) VDDA ramps from",
         "0 V in 100 us while every load already stands at 1.5 V behind its 10 kOhm.")
+    par("Bringing VDDL up before VDDA gives the shorter valid time of Start-up and reset.")
     rows = [[run["corner"], run["power_up_sink_peak_ua"], run["power_up_sink_clear_vdda_v"],
              f"{run['name']}, {run['commit']}"] for run in power]
     add(*list_table(["Corner", "Peak sink per output (uA)", "VDDA when under 2 uA (V)", "Run"], rows,
@@ -617,7 +636,6 @@ def render(data):
 
     heading("Logic supply loss", "~")
     vddl = data["vddl_loss"]
-    late = data["vddl_late"]
     par("While VDDL is below the phase generator's monitor threshold (0.53 V at ff to 0.75 V at",
         "ss), every gate",
         "switch, BUS steering and TEST steering is open, the master parks on its keeper and every",
@@ -663,6 +681,11 @@ def render(data):
         "its extraction and every other block from its schematic. signoff labels those rows",
         "schematic, because not every block is drawn.")
     add(*list_table(header, data["characteristics"], widths))
+    par("The VDDA current is that in refresh, over the macro bench's last round. VDDA draws",
+        "more while a slot is passed over (after a power-up with a DRIVE latch on its A cell, a",
+        "reset in mid-operation or a return of VDDL), also while CLK is stopped in such a slot,",
+        "because the admission wait then holds the BUS gap's RC node low through its 100 kOhm",
+        "resistor. No run of the project gives that current.")
     bank = runs["copier_bank"]
     par(f"The drawn bank's configuration (``signoff/copier_bank.toml``, {commits['copier_bank']},",
         f"verdict {bank.report['verdict']}) runs a bench of the extracted bank alone, fed through",
@@ -758,8 +781,8 @@ def render(data):
                                                                "change_pct")]] for corner in CORNERS]
     add(*list_table(["Corner", "Master at 2.7 V (uA)", "Master at 3.6 V (uA)", "Change (%)"], rows,
                     [16, 28, 28, 28]))
-    par(f"The supply current is held at tt and 3.3 V only ({rating['supply']} uA against the",
-        "specification's 15 uA), so no figure gives it at 3.6 V.")
+    par(f"The supply current in refresh is held at tt and 3.3 V only ({rating['supply']} uA",
+        "against the specification's 15 uA), so no figure gives it at 3.6 V.")
 
     curves = data["curves"]
     heading("Curves", "-")
@@ -776,6 +799,10 @@ def render(data):
     add(".. figure:: copier_bank_layout.png", "   :width: 90%", "")
     add("   Drawn copier bank (``layout/plot.py``)", "")
     return "\n".join(out).rstrip() + "\n"
+
+
+def number_word(count):
+    return {2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}.get(count, str(count))
 
 
 def ordinal(count):
