@@ -596,7 +596,7 @@ def render(data):
         "cell that has completed a sample. When VDDA rises with or before VDDL, a DRIVE latch can",
         f"power up on its A cell, as pair 0 did on A0 in the recorded run {late['name']}. That",
         "cell is passed over in the first round, so the outputs are valid",
-        f"{number_word(A_CELL_DELAY_EDGES)} CLK periods later, and the",
+        f"{A_CELL_DELAY_EDGES} CLK periods later, and the",
         f"{ordinal(timing['outputs_valid_edge'])}-edge figure fails. With RST_N released at the",
         "settle time, the outputs are valid at most",
         f"{number(startup['worst_value'] + timing['outputs_valid_edge'] * period)} us after the start",
@@ -613,7 +613,7 @@ def render(data):
         "output of each round and the time after RST_N rises from which every output stays within",
         "1.5 %. The second round and the \"Valid after\" column hold with the DRIVE latches",
         "starting on their B cells, as the deck starts them. When a latch powers up on its A cell",
-        f"they come {number_word(A_CELL_DELAY_EDGES)} CLK periods later",
+        f"they come {A_CELL_DELAY_EDGES} CLK periods later",
         f"({A_CELL_DELAY_EDGES * 1000 / fastest:g} us at {fastest:g} kHz).")
     rows = [[f"{run['clock_khz']} kHz", run["corner"], run["copy_error_round1_pct"],
              run["copy_error_round2_pct"], run["valid_after_reset_us"],
@@ -799,10 +799,6 @@ def render(data):
     add(".. figure:: copier_bank_layout.png", "   :width: 90%", "")
     add("   Drawn copier bank (``layout/plot.py``)", "")
     return "\n".join(out).rstrip() + "\n"
-
-
-def number_word(count):
-    return {2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}.get(count, str(count))
 
 
 def ordinal(count):
